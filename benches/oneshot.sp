@@ -24,7 +24,7 @@ XLDP loadn done vaux vaux sg13_hv_pmos w=2u l=0.4u
 XLDN loadn done 0 0 sg13_hv_nmos w=1u l=0.45u
 XCLD done 0 cparasitic c=15f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 1n 14u 0 2n
 .save v(start) v(done) i(VDUT)
 

@@ -46,7 +46,7 @@ XLDP zcn zc vaux vaux sg13_hv_pmos w=2u l=0.4u
 XLDN zcn zc 0 0 sg13_hv_nmos w=1u l=0.45u
 XCLD zc 0 cparasitic c=15f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 0.5n 47u 0 10n
 .save v(vdiff) v(zc) i(VDDS) i(VOUTS) i(VLX)
 

@@ -1,0 +1,25 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test units signoff cases clean
+
+# converter at 10 uW and 1 mW, typical corner
+all:
+	signoff sim signoff/bugsip.toml eff_10u --corner typ
+	signoff sim signoff/bugsip.toml eff_1m --corner typ
+
+test: units signoff
+
+units:
+	tclsh tests/run.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+cases:
+	tclsh tests/cases/make_cases.tcl
+
+clean:
+	rm -rf build

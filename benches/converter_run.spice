@@ -1,0 +1,20 @@
+* CONVERTER RUN
+* Writes the vectors that benches/eff.tcl reads, then the run's CPU time and point count.
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vin_c) i(vil) i(visense) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref)
+run
+let vin = v(vin_c)
+let iin = i(vil) + i(visense)
+let vout = v(vout_src)
+let iout = i(vout)
+let pulse = v(xdut.p)
+let lx = v(lx)
+let vref = v(vref)
+wrdata eff.dat vin iin vout iout pulse lx vref
+let points = length(time)
+echo "time_points = $&points"
+rusage trantime traniter
+.endc

@@ -1,0 +1,80 @@
+# Efficiency, regulation and output power of a converter run, from the table that the deck wrote.
+# Usage: tclsh benches/eff.tcl [TABLE]   (default: $SIGNOFF_DIR/eff.dat, else ./eff.dat)
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval eff {
+    variable first_pulse 5
+    variable last_pulse 25
+    variable settle_time 1e-6
+}
+
+proc eff::figures {columns} {
+    variable first_pulse
+    variable last_pulse
+    variable settle_time
+
+    set time [measure::column $columns time]
+    set vin [measure::column $columns vin]
+    set iin [measure::column $columns iin]
+    set vout [measure::column $columns vout]
+    set iout [measure::column $columns iout]
+    set pulse [measure::column $columns pulse]
+    set lx [measure::column $columns lx]
+    set vref [measure::column $columns vref]
+
+    # pulse edges at half the rail
+    set level [expr {0.5 * [lindex $vout end]}]
+    set starts [measure::crossings $time $pulse $level rise]
+    set ends [measure::crossings $time $pulse $level fall]
+    if {[llength $starts] < $last_pulse} {
+        error "only [llength $starts] pulses fired, $last_pulse are needed"
+    }
+    set start [lindex $starts [expr {$first_pulse - 1}]]
+    set stop [lindex $starts [expr {$last_pulse - 1}]]
+
+    # energy balance
+    set energy_in [measure::integral $time [measure::product $vin $iin] $start $stop]
+    set energy_out [measure::integral $time [measure::product $vout $iout] $start $stop]
+    if {$energy_in <= 0} {
+        error "no energy drawn from the input between pulses $first_pulse and $last_pulse"
+    }
+    set span [expr {$stop - $start}]
+
+    # LX settling after each measured rectifier phase
+    set settle 0.0
+    foreach end $ends {
+        if {$end < $start || $end > $stop} continue
+        set at [expr {$end + $settle_time}]
+        set distance [expr {abs([measure::value_at $time $lx $at] - [measure::value_at $time $vin $at])}]
+        if {$distance > $settle} {
+            set settle $distance
+        }
+    }
+
+    return [dict create \
+        eff_pct [expr {100.0 * $energy_out / $energy_in}] \
+        vin_err_mv [expr {1e3 * [measure::max_distance $time $vin $vref $start $stop]}] \
+        pout_uw [expr {1e6 * $energy_out / $span}] \
+        pin_uw [expr {1e6 * $energy_in / $span}] \
+        pulses [llength $starts] \
+        pulse_rate_khz [expr {1e-3 * ($last_pulse - $first_pulse) / $span}] \
+        lx_settle_mv [expr {1e3 * $settle}]]
+}
+
+proc eff::main {argv} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) eff.dat]
+    } else {
+        set path eff.dat
+    }
+    dict for {name value} [eff::figures [measure::read_table $path]] {
+        measure::print $name $value
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    eff::main $argv
+}

@@ -1,0 +1,15 @@
+Bugsip output power at 8 uW in, set point 0.4 V
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=2.0 vddt=1.2
+.param vsrc=0.8 rsrc=20k vref=0.4 vddt_field=0
+.param vin0={vref}
+
+.include ip/bugsip.spice
+.include benches/fixture.spice
+
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=40
+.tran 1n 22m 0 1u
+.include benches/converter_run.spice
+.end

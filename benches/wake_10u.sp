@@ -1,0 +1,30 @@
+Bugsip wake-up from the open-circuit voltage of the 10 uW source
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=2.0 vddt=1.2
+.param vsrc=1.0 rsrc=25k vref=0.5 vddt_field=0
+.param vin0={vsrc}
+
+.include ip/bugsip.spice
+.include benches/fixture.spice
+
+* VOUT ramps in 100 us from the source's open-circuit voltage, or from its own level if that is lower
+.param vout_start={min(vsrc, vdd)} vout_ramp=100u
+
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=40
+.tran 1n 2m 0 0.5u
+.control
+save v(vin_c) i(vil) v(vref)
+run
+let settled = v(vref)[length(time) - 1] + 0.04
+meas tran t_settle when v(vin_c)=$&settled fall=1
+let settle_us = t_settle * 1e6
+let il_max_ma = 1e3 * vecmax(abs(i(vil)))
+echo "settle_us = $&settle_us"
+echo "il_max_ma = $&il_max_ma"
+let points = length(time)
+echo "time_points = $&points"
+rusage trantime traniter
+.endc
+.end

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each note is a design attempt that failed on the schematic, with its cause and the fix we made.
+
+Bias and comparator
+-------------------
+
+- The first run detector drove BGOOD straight from the start-up sense node. BGOOD rose at the end
+  of the start-up kick, when the reference was 1.8 to 5.6 times its final value. The sense node now
+  only ends the kick. A separate node is held reset while the start-up runs and then charged by one
+  unit into 0.34 pF, so BGOOD follows the settled current.
+- The first comparator had two five-transistor stages sharing one output node, each pair driving it
+  from one drain. With one pair off (common mode 0.5 V at VDD 2.0 V) the node could not rise above
+  the PMOS tail and the next stage stalled at its threshold, for a 44 us rise delay. Both halves of
+  each pair now reach the node through mirrors, so it swings rail to rail.
+- Comparator delay was 6 to 7.5 us at typical with 1.5u/15u mirrors and a 10 fF wire on the first
+  node. Mirrors of 1u/10u and 5 fF gave 3.8 to 4.5 us at the same current.
+- With one starved inverter after the first node, an input creeping through the trip point at
+  2 uV/us cost about 40 pC of supply charge per output edge, mostly crowbar in the output inverter.
+  A second starved inverter brought it to 11 pC.
+
+One-shot
+--------
+
+- A single-stage comparator driving an inverter made Ton move from 0.975 us at 2.5 V to 1.02 us at
+  1.5 V and left the fast corner 5 % short, because the inverter threshold sat 20 to 36 mV from the
+  stage's balance point. A second gain stage now flips at the balance point.
+- With about 1.5 uA of tail current the comparator added 37 ns (typical) to 56 ns (slow) after the
+  ramp crossed the trip level, and the slow corner reached 1.24 us. We doubled the tail current and
+  shortened the timing resistor by 3 %. The margin to 0.8 and 1.2 us is now small at both ends,
+  because the rppd and MIM corners alone span 0.82 to 1.20 of typical.
+
+Zero-crossing comparator
+------------------------
+
+- A bias resistor from VDD into a diode gave 40 uA at typical, 90 uA at fast and 18 uA at slow,
+  because the resistor sees VDD less one gate-source drop. We cut the resistor current by a quarter.
+  A supply-independent bias would need a self-biased loop with its own start-up.
+- With half of the input device's current copied to the decision node, the delay was 36 to 39 ns.
+  A 1:1 copy brought it to 32 ns at typical.
+- During Ton the input device is off and its drain falls to 0 V, so after FULL rose the decision
+  node stayed high for about 180 ns at slow. Holding the node low until FULL, precharging the drain
+  and slowing the reference gate removed it at slow. ZC still stays high for 73 ns (typical) and
+  48 ns (fast) after FULL, from the LX step coupling into the shared gate of the input pair. The
+  sequencer's blanking was lengthened from 30 to about 80 ns to cover it.
+
+Power stage and drivers
+-----------------------
+
+- A plain transmission gate as the damping switch rose to 330 kohm near VIN 0.75 V at VOUT 1.5 V
+  (slow), because both halves see only 0.75 V of gate drive against a body-affected threshold near
+  0.9 V. A wider gate brought it to 57 kohm only. We kept the wide gate, and LX still settles there
+  through large-signal conduction.
+- A damper of 1.95 kohm, sized for 6 to 10 pF on LX, left 0.6 V of ringing at 3 MHz 1 us after the
+  rectifier opened. The switch and rectifier drains put about 115 pF on LX, so the ring impedance is
+  near 440 ohm. The damper is now 260 ohm of rppd in series with the gate, 0.28 to 0.56 kohm in all.
+- Gate-sense feedback taken straight from GP and GN through skewed inverters gave 0.3 to 0.8 ns of
+  dead time, and long-channel inverters added a delay that moved 4:1 over the corners. An rppd and
+  MIM delay in each sense path now sets the dead time, and moves only with the passive corners.
+- After that change the switch-off sense had an even number of inversions, so the rectifier turned
+  on with the switch. One inverter restored the polarity.
+- The first RC values gave 1.9 ns of dead time at ff, 0 C, 2.5 V. The resistors were lengthened to
+  18 and 19.5 kohm, and the slow dead time is now 8.9 ns.
+
+Converter
+---------
+
+- ngspice found no operating point for the whole converter, although each block alone solved. The
+  pulse latch, the one-shot latch and the comparator's hysteresis give the full circuit several
+  stable states, and gmin and source stepping both failed. Every converter bench now starts from an
+  all-zero operating point. VOUT rises in 1 us and a bench switch charges the input capacitor
+  behind it, so the converter powers up in every run.
+- The first precharge switch had 1 ohm against the 4.7 uF capacitor, a 4.7 us time constant, and
+  opened after 4 us with VIN at 47 % of its target. It is now 1 mohm.
+- With ngspice's default tolerances the converter runs stopped with "timestep too small" at the
+  input capacitor node and at the package nodes. The bias and comparator nodes carry nA, so every
+  bench runs with gear integration, reltol 1e-4, abstol 1e-14 and chgtol 1e-17.

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete
+cases by hand through ordinary operation, the limits and mode changes, and the budgets. No
+simulation was run for the review. A second reading of the plan added cases S1 to S3. We keep every
+case that held for the plan below, with the test or run that covers it and its status on the
+schematic.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R1
+     - An edge-triggered comparator with a 5 us delay fires once and never again, because one pulse
+       lowers VIN by less than the comparator's own swing. VIN then climbs to VOUT. The same
+       happens after power-up with VIN far above the set point.
+     - serious
+     - Pulses fire on the comparator's level after a hold-off (``seq``), so bursts run until VIN is
+       below the set point.
+     - ``wake_10u`` and ``wake_1m`` start VIN at the source's open-circuit voltage. ``zcd`` starts
+       VIN 30 mV high in every sample. ``testmode`` is not built yet. Status: see the results
+       table of the README.
+   * - R2
+     - LX rings undamped at the end of each pulse, so the long runs take tens of thousands of
+       points per pulse and overrun CI.
+     - serious
+     - A damping switch ties LX to VIN between pulses. Every long deck sets a maximum step and logs
+       its CPU time and point count. LX carries about 115 pF of drain capacitance, so the ring
+       impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
+     - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
+       turns off). Each converter log holds ``time_points`` and the transient time.
+   * - R3
+     - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
+       0.3 to 0.65 A. A missed ZCD lets the current reverse.
+     - serious
+     - BGOOD holds the pulse latch reset through plain gates, so both power gates stay off. The
+       drivers hold GN low and GP high with no bias. A fixed 5 us timeout ends a rectifier phase
+       that the ZCD misses. A volt-second replica timer was not adopted, because a stuck ZCD is a
+       production reject.
+     - ``wake_10u`` and ``wake_1m`` start the pulse latch set by ``.ic`` and hold the inductor
+       current to 60 mA.
+   * - R4
+     - A window of 1024 TCK cycles holds about 7 pulses, so one count is 15 %. An early ZCD trip
+       barely changes the charge per pulse.
+     - serious
+     - The window is 4096 TCK cycles. The datasheet will state from the model that an early ZCD is
+       not visible in the count.
+     - The test logic and its bench are not built yet, and are listed as pending.
+   * - R5
+     - A ZCD at 2 to 10 uA needs 50 to 130 ns to swing on a 68 uV/ns ramp, so the current reverses
+       to -7 to -33 % of peak.
+     - serious
+     - The ZCD runs at up to 50 uA during the rectifier phase only, and lightly from the start of
+       the pulse. Its trip point is advanced by a built-in offset.
+     - ``zcd`` prints ``il_off_pct`` over 30 mismatch samples and ``loop_delay_ns`` beside it.
+   * - R6
+     - A one-shot starved by the peaking source's current spreads Ton from 0.5 to 1.8 us. At 1.8 us
+       a 1 mW pulse drops VIN by 48 mV at the slow corner.
+     - serious
+     - The one-shot charges a MIM capacitor from its own trip level through an rppd resistor, so Ton
+       follows R C.
+     - ``ton`` holds ``oneshot.ton_us`` to 0.8 to 1.2 us at the three corners and at VOUT 1.5 and
+       2.5 V.
+   * - R7
+     - The synchroniser moves a pulse near either window edge to the wrong side, so the count
+       error reads 1 by chance.
+     - minor
+     - The testmode bench will count reference pulses by the TCK edge that samples them.
+     - Not built yet, listed as pending with the test logic.
+   * - R8
+     - At VREF 0.4 V and VOUT 2.5 V toff is 0.19 us, and 0.15 us with short Ton. Blanking plus the
+       ZCD loop may not fit.
+     - minor
+     - Blanking is about 30 ns (``seq``).
+     - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner is outside CI and not run
+       yet. It is listed as pending.
+   * - S1
+     - The 1 mW source at open circuit puts 2.0 V on VIN with VOUT at 1.5 V. A fixed 1 us Ton
+       peaks at 91 mA, and with VIN above VOUT the rectifier current does not fall, so the timeout
+       ends it near 135 mA and the next pulse starts from there.
+     - serious
+     - Not fixed in this cut. A switch-current limit that ends Ton near 60 mA is the intended fix.
+     - ``wake_1m`` holds the inductor current to 60 mA. Status: see the results table.
+   * - S2
+     - A part whose ZCD trips as soon as blanking ends loses about 10 points at 1 mW, yet raises
+       the count at the planned test point by only 9 %, inside the spread from Ton.
+     - serious
+     - A second count at VREF 1.1 V and VOUT 1.5 V, where the same fault raises the count by 87 %,
+       is the intended screen.
+     - The test logic and the testmode bench are not built yet. The rule is kept with them in the
+       pending list.
+   * - S3
+     - At the slow corner a 1 mW pulse drops VIN by 21 mV, and a comparator slower than the 1 us
+       hold-off fires a second pulse, so VIN can end 40 mV low before offset.
+     - serious
+     - See the results table for ``vin_reg_1m`` at the slow corner.
+     - ``eff_1m`` at the slow corner prints ``vin_err_mv``.

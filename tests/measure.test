@@ -1,0 +1,93 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches eff.tcl]
+source [file join $root benches zcd.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc eff_case {name} {
+    eff::figures [measure::read_table [file join $::cases $name]]
+}
+
+# EDGES AND INTEGRALS
+test crossings-rise {a rising crossing is found where it is} -body {
+    measure::crossings {0 1 2 3 4} {0 0 2 2 0} 1.0 rise
+} -result 1.5
+
+test crossings-fall {a falling crossing is not taken for a rising one} -body {
+    measure::crossings {0 1 2 3 4} {0 0 2 2 0} 1.0 fall
+} -result 3.5
+
+test integral-ramp {integral of a ramp between interpolated end points} -body {
+    near [measure::integral {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+} -result 1
+
+test max-distance-above {worst distance with the first trace above} -body {
+    near [measure::max_distance {0 1 2 3} {0 0.3 0.1 0} {0 0 0 0} 0 3] 0.3 1e-12
+} -result 1
+
+test max-distance-below {worst distance with the first trace below} -body {
+    near [measure::max_distance {0 1 2 3} {0 -0.1 -0.3 0} {0 0 0 0} 0 3] 0.3 1e-12
+} -result 1
+
+# EFFICIENCY
+test eff-known {80 % from constant powers} -body {
+    near [dict get [eff_case eff_known.dat] eff_pct] 80.0 0.1
+} -result 1
+
+test eff-power {8 uW out over the window of pulses 5 to 25} -body {
+    near [dict get [eff_case eff_known.dat] pout_uw] 8.0 0.01
+} -result 1
+
+test eff-regulation {the excursion inside the window counts, the one before it does not} -body {
+    near [dict get [eff_case eff_known.dat] vin_err_mv] 12.0 0.01
+} -result 1
+
+test eff-settle-order {the worst LX settling is found in one order} -body {
+    near [dict get [eff_case eff_known.dat] lx_settle_mv] 33.25 0.01
+} -result 1
+
+test eff-settle-reversed {and in the other} -body {
+    near [dict get [eff_case eff_reversed.dat] lx_settle_mv] 33.25 0.01
+} -result 1
+
+test eff-rate {pulse rate of 1 kHz} -body {
+    near [dict get [eff_case eff_known.dat] pulse_rate_khz] 1.0 1e-6
+} -result 1
+
+test eff-vout-ramp {pulse edges are found at half the final VOUT, not the first sample} -body {
+    dict get [eff_case eff_vout_ramp.dat] pulses
+} -result 30
+
+test eff-few-pulses {a run with fewer than 25 pulses gives no figure} -body {
+    eff_case eff_few_pulses.dat
+} -returnCodes error -match glob -result {only 20 pulses fired*}
+
+test eff-garbled {a garbled value fails the read} -body {
+    eff_case eff_garbled.dat
+} -returnCodes error -match glob -result {*holds 'nan' under iout*}
+
+test eff-missing {a missing table fails the read} -body {
+    eff_case no_such_table.dat
+} -returnCodes error -match glob -result {no waveform table*}
+
+test eff-missing-vector {a table without a needed vector fails} -body {
+    eff::figures [measure::read_table [file join $::cases zcd_known.dat]]
+} -returnCodes error -match glob -result {*has no vector vin*}
+
+# ZCD
+test zcd-known {7 % of the peak at the rectifier's turn-off} -body {
+    set figures [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]]
+    list [near [dict get $figures il_off_pct] 7.0 0.01] [near [dict get $figures loop_delay_ns] 30.5 0.01]
+} -result {1 1}
+
+test zcd-missing {a missing table fails the read} -body {
+    zcd::figures [measure::read_table [file join $cases no_such_table.dat]]
+} -returnCodes error -match glob -result {no waveform table*}
+
+cleanupTests

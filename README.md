@@ -1,0 +1,82 @@
+# Bugsip
+
+Bugsip is the controller of a boost converter for an RF-harvesting sensor node, a macro on IHP
+SG13G2 built from sg13_hv devices. It holds the rectifier output VIN at a set point VREF of 0.4 to
+1.1 V and moves 8 uW to 1 mW through an external 22 uH inductor into a storage node VOUT of 1.5 to
+2.5 V, which also supplies the macro. The converter runs in discontinuous mode. A continuous-time
+comparator fires fixed-on-time pulses while VIN is above the set point, and a zero-crossing
+comparator ends each rectifier phase.
+
+Between pulses only a 20 nA peaking bias source and the VIN comparator draw current. The one-shot
+and the zero-crossing comparator are switched on for the 1 to 4 us of each pulse, so the idle floor
+of the controller stays near 0.3 uW.
+
+```
+              VIN ──┬──────────────── L 22 uH ──────────┬── LX
+                    │                                    │
+   VREF ──► vcomp ──► seq ──► drivers ──► power ─────────┤  NMOS switch to PGND
+              ▲        │ ▲  ▲                            │  PMOS rectifier to VOUT
+            bias       │ │  └─── zcd ◄── LX, VOUT ───────┤  damping switch to VIN
+          (BGOOD)      │ └────── oneshot (Ton)           │
+                       └──► lshift ──► test logic (VDDT) ┘
+```
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
+| vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
+| oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor and a MIM capacitor, biased only while timing |
+| seq | ip/seq.spice | Level trigger with 1 us hold-off, pulse latch, ZCD blanking, 5 us rectifier timeout, bias-good reset |
+| drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
+| power | ip/power.spice | NMOS switch, PMOS rectifier and LX-to-VIN damping switch |
+| zcd | ip/zcd.spice | LX against VOUT during the rectifier phase, biased only during the pulse |
+| lshift | ip/lshift.spice | Pulse from the VOUT domain to the tester supply VDDT |
+| bugsip | ip/bugsip.spice | Top level that wires the blocks |
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VOUT | power | Storage node, macro supply and rectifier output, 1.5 to 2.5 V |
+| VSS | ground | Quiet ground of the control |
+| PGND | ground | Source of the NMOS switch, joined to VSS off chip |
+| LX | inout | Switching node, to the inductor |
+| VIN | input | Sense of the input capacitor, 0.4 to 1.1 V |
+| VREF | input | Set point, 0.4 to 1.1 V |
+| VDDT | power | Tester supply of the test logic, 1.2 V, 0 V in the field |
+| TEST | input | High selects test mode |
+| TCK | input | Tester clock |
+| TDO | output | Pulse count, serial |
+
+The test logic behind TEST, TCK and TDO is not built yet. These pins are not connected inside the
+macro in this version.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The commands are run from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the converter at 10 uW and 1 mW at the typical corner and prints its figures |
+| `make test` | The project's own tests, then `signoff run` on every configuration in signoff/ |
+
+`make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
+that can also be run by hand from the project's root with `ngspice -b benches/NAME.sp`, which reads
+the kit's models through the project's .spiceinit. The converter decks write `eff.dat` or `zcd.dat`,
+and `tclsh benches/eff.tcl` or `tclsh benches/zcd.tcl` in the same folder prints the figures.
+
+The project needs the `signoff` command of this machine, with ngspice 45 and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+signoff/pending lists every row that is not met yet and every part of the design that is not built
+yet, each with its reason.
+
+## Documents
+
+- doc/design_review.rst: the cases found against the plan and the test or run that covers each.
+- doc/design_notes.rst: each design attempt that failed, with its cause and fix.
