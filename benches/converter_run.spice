@@ -4,16 +4,18 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vin_c) i(vil) i(visense) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref)
+save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(pulse_stop)
+stop when v(pulse_stop) > 0.5
 run
 let vin = v(vin_c)
-let iin = i(vil) + i(visense)
+let isrc = -i(vsrc)
+let cin = 0 * time + 4.7e-6
 let vout = v(vout_src)
 let iout = i(vout)
 let pulse = v(xdut.p)
 let lx = v(lx)
 let vref = v(vref)
-wrdata eff.dat vin iin vout iout pulse lx vref
+wrdata eff.dat vin isrc cin vout iout pulse lx vref
 let points = length(time)
 echo "time_points = $&points"
 rusage trantime traniter

@@ -16,7 +16,8 @@ proc eff::figures {columns} {
 
     set time [measure::column $columns time]
     set vin [measure::column $columns vin]
-    set iin [measure::column $columns iin]
+    set isrc [measure::column $columns isrc]
+    set cin [lindex [measure::column $columns cin] 0]
     set vout [measure::column $columns vout]
     set iout [measure::column $columns iout]
     set pulse [measure::column $columns pulse]
@@ -34,7 +35,11 @@ proc eff::figures {columns} {
     set stop [lindex $starts [expr {$last_pulse - 1}]]
 
     # energy balance
-    set energy_in [measure::integral $time [measure::product $vin $iin] $start $stop]
+    # The input node gives what the source delivers less what the input capacitor gains.
+    set vin_start [measure::value_at $time $vin $start]
+    set vin_stop [measure::value_at $time $vin $stop]
+    set energy_in [expr {[measure::integral $time [measure::product $vin $isrc] $start $stop]
+                         - 0.5 * $cin * ($vin_stop * $vin_stop - $vin_start * $vin_start)}]
     set energy_out [measure::integral $time [measure::product $vout $iout] $start $stop]
     if {$energy_in <= 0} {
         error "no energy drawn from the input between pulses $first_pulse and $last_pulse"

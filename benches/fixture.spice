@@ -4,40 +4,31 @@ Vsrc hsrc 0 {vsrc}
 Rsrc hsrc vin_c {rsrc}
 Cin vin_c 0 4.7u
 
-* PRECHARGE
-* Every run starts from an all-zero operating point, which ngspice always finds, because the
-* converter's latches give its full operating point no reliable solution. A bench switch charges the
-* input capacitor to vin0 behind the VOUT ramp, so no junction to VOUT is forward biased, and opens
-* at 4 us.
-.param vin0_rise=2u
-Vpre pre 0 pwl(0 0 {vin0_rise} {vin0})
-Vpre_on pre_on 0 pwl(0 1 4u 1 4.01u 0)
-Spre pre vin_c pre_on 0 bench_switch
-.model bench_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
-
-* current drawn from the input node
-Vil vin_c il_a 0
-Visense vin_c vin_pin 0
+* START
+* The converter's latches give its full operating point no reliable solution, and a power-up ramp
+* stalls the solver near VOUT 0.8 V. Every converter deck therefore starts with uic: VOUT is present
+* from t = 0, the blocks power up from 0 V, and the input capacitor starts at vin0.
+.ic v(vin_c)={vin0}
 
 * INDUCTOR
-L1 il_a il_b 22u
+* The energy drawn from the input node is the source's energy less what the input capacitor
+* stores. Zero-volt ammeters at this node stalled the solver, so there are none.
+L1 vin_c il_b 22u
 RL1 il_b lx_pkg 0.4
 
 * PACKAGE
-Lpk_lx lx_pkg lx_r 1n
-Rpk_lx lx_r lx 50m
-Lpk_out vout_src vout_r 1n
-Rpk_out vout_r vout 50m
-Lpk_pg pgnd_r 0 1n
-Rpk_pg pgnd pgnd_r 50m
-Lpk_ss vss_r 0 1n
-Rpk_ss vss vss_r 50m
+* Each lead is 50 mohm. The 1 nH of each lead is left out, because with it the solver stalled
+* every few pulses, from the LX lead ringing near 470 MHz against the 115 pF of drain capacitance.
+Rpk_lx lx_pkg lx 50m
+Rpk_out vout_src vout 50m
+Rpk_pg pgnd 0 50m
+Rpk_ss vss 0 50m
 
 * STORAGE NODE
-* The storage capacitor is large enough to stand as a source at the corner's supply. VOUT rises
-* to vout_start in 1 us, then to vdd in vout_ramp. A deck that ramps it sets both after this file.
+* The storage capacitor is large enough to stand as a source at the corner's supply. VOUT starts
+* at vout_start and ramps to vdd in vout_ramp. A deck that ramps it sets both after this file.
 .param vout_start={vdd} vout_ramp=1u
-Vout vout_src 0 pwl(0 0 1u {vout_start} {1u + vout_ramp} {vdd})
+Vout vout_src 0 pwl(0 {vout_start} {vout_ramp} {vdd})
 
 * SET POINT AND TEST PINS
 * The set point starts 100 mV high and steps to its value after 1 us. The operating point is then
@@ -51,5 +42,17 @@ Rtest test 0 10k
 Rtck tck 0 10k
 Rtdo tdo 0 1meg
 
+* PULSE COUNTER
+* A bench counter stops a run when pulse number stop_pulse starts, so no run simulates more pulses
+* than its figures use.
+.param stop_pulse=26
+Astop_adc [xdut.p] [pulse_digital] stop_adc
+.model stop_adc adc_bridge(in_low={0.3 * vdd} in_high={0.6 * vdd})
+Astop_count pulse_digital stop_digital stop_divider
+.model stop_divider d_fdiv(div_factor={stop_pulse + 1} high_cycles=1 i_count=2)
+Astop_dac [stop_digital] [pulse_stop] stop_dac
+.model stop_dac dac_bridge(out_low=0 out_high=1)
+Rstop pulse_stop 0 1meg
+
 * DEVICE UNDER TEST
-Xdut vout vss pgnd lx vin_pin vref vddt test tck tdo bugsip
+Xdut vout vss pgnd lx vin_c vref vddt test tck tdo bugsip

@@ -10,8 +10,8 @@ Bugsip controller power with no pulses
 .include benches/fixture.spice
 
 * Power is taken from a transient, because a failed operating point would pass unseen.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=40
-.tran 100n 2m 0 10u
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.tran 1n 2m 0 10u uic
 .control
 save v(vout_src) i(vout) v(xdut.p)
 run

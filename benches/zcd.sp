@@ -7,19 +7,21 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 
 .include ip/bugsip.spice
 .include benches/fixture.spice
+.param stop_pulse=4
 
 * VIN starts 30 mV above the set point, so the first pulses fire in every sample
 .param vin0={vref + 0.03}
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=40
-.tran 1n 120u 0 50n
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.tran 1n 120u 0 50n uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save i(vil) v(xdut.p) v(xdut.gp) v(xdut.zc) v(vout_src)
+save i(l1) v(xdut.p) v(xdut.gp) v(xdut.zc) v(vout_src) v(pulse_stop)
+stop when v(pulse_stop) > 0.5
 run
-let il = i(vil)
+let il = i(l1)
 let pulse = v(xdut.p)
 let gp = v(xdut.gp)
 let zc = v(xdut.zc)

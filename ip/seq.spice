@@ -55,9 +55,12 @@ XI3 xb y VDD VSS seq_inv
 * SEQUENCER
 .subckt seq CMP DONE ZC BGOOD P NON PON ZFULL DAMP DAMPB VDD VSS
 
-* hold-off, 1 us after the pulse ends
+* hold-off, 6 us after the pulse ends
+* The hold-off outlasts the comparator's delay after one pulse's VIN step, so a pulse is not
+* followed by a second one that the comparator has not yet seen. A 1 us hold-off gave bursts of
+* three pulses at 1 mW.
 XI1 P pn VDD VSS seq_inv
-XHOLD pn hold VDD VSS seq_delay rlen=500u cw=27u   ; 1.48 Mohm, 1.09 pF
+XHOLD pn hold VDD VSS seq_delay rlen=900u cw=46u   ; 2.66 Mohm, 3.2 pF
 
 * blanking of the ZCD, 80 ns into the rectifier phase
 * The ZCD output is high for up to 73 ns after FULL rises, while its input pair recovers from the

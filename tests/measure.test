@@ -44,6 +44,15 @@ test eff-power {8 uW out over the window of pulses 5 to 25} -body {
     near [dict get [eff_case eff_known.dat] pout_uw] 8.0 0.01
 } -result 1
 
+test eff-capacitor {energy drawn from the input capacitor alone} -body {
+    set start 4.10005e-3
+    set stop 24.10005e-3
+    set high [expr {0.6 - 0.1 * $start / 30e-3}]
+    set low [expr {0.6 - 0.1 * $stop / 30e-3}]
+    set expected [expr {100.0 * 8e-6 * ($stop - $start) / (0.5 * 4.7e-6 * ($high * $high - $low * $low))}]
+    near [dict get [eff_case eff_capacitor.dat] eff_pct] $expected 0.05
+} -result 1
+
 test eff-regulation {the excursion inside the window counts, the one before it does not} -body {
     near [dict get [eff_case eff_known.dat] vin_err_mv] 12.0 0.01
 } -result 1

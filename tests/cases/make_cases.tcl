@@ -40,21 +40,34 @@ proc converter_rows {count first_lx second_lx} {
             if {$offset == 0.2011e-3 && $k == 9} {
                 set lx [expr {$vin + $second_lx}]
             }
-            lappend rows [list $t $vin 20e-6 2.0 4e-6 $pulse $lx 0.5]
+            lappend rows [list $t $vin 20e-6 4.7e-6 2.0 4e-6 $pulse $lx 0.5]
         }
     }
     return $rows
 }
 
-set names {time vin iin vout iout pulse lx vref}
+set names {time vin isrc cin vout iout pulse lx vref}
 write_table [file join $here eff_known.dat] $names [converter_rows 30 0.020 -0.035]
 write_table [file join $here eff_reversed.dat] $names [converter_rows 30 -0.035 0.020]
 write_table [file join $here eff_few_pulses.dat] $names [converter_rows 20 0.020 -0.035]
 
 # VOUT still ramping at the first row, as in every converter run
 set rows [converter_rows 30 0.020 -0.035]
-lset rows 0 3 0.0
+lset rows 0 4 0.0
 write_table [file join $here eff_vout_ramp.dat] $names $rows
+
+# VIN falls from 0.6 to 0.5 V over 30 ms with no source current, so all input energy comes from
+# the input capacitor
+set rows {}
+foreach row [converter_rows 30 0.020 -0.035] {
+    set t [lindex $row 0]
+    set vin [expr {0.6 - 0.1 * $t / 30e-3}]
+    lset row 1 $vin
+    lset row 2 0.0
+    lset row 7 $vin
+    lappend rows $row
+}
+write_table [file join $here eff_capacitor.dat] $names $rows
 
 # a converter table with one garbled value
 set rows [converter_rows 30 0.020 -0.035]
@@ -63,7 +76,7 @@ puts $channel [join $names "  "]
 foreach row $rows {
     puts $channel [join $row "  "]
 }
-puts $channel "0.031 0.5 2e-05 2.0 nan 0 0.5 0.5"
+puts $channel "0.031 0.5 2e-05 4.7e-06 2.0 nan 0 0.5 0.5"
 close $channel
 
 # ZCD RUN

@@ -28,7 +28,7 @@ of the controller stays near 0.3 uW.
 | bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
 | vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
 | oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor and a MIM capacitor, biased only while timing |
-| seq | ip/seq.spice | Level trigger with 1 us hold-off, pulse latch, ZCD blanking, 5 us rectifier timeout, bias-good reset |
+| seq | ip/seq.spice | Level trigger with 6 us hold-off, pulse latch, 80 ns ZCD blanking, 5 us rectifier timeout, bias-good reset |
 | drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
 | power | ip/power.spice | NMOS switch, PMOS rectifier and LX-to-VIN damping switch |
 | zcd | ip/zcd.spice | LX against VOUT during the rectifier phase, biased only during the pulse |
