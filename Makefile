@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test units signoff cases clean
+.PHONY: all test units signoff wake cases clean
 
 # converter at 10 uW and 1 mW, typical corner
 all:
@@ -17,6 +17,11 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# wake-up from the sources' open-circuit voltages, about 80 pulses a run, outside CI
+wake:
+	signoff sim benches/wake.toml wake_10u --corner typ
+	signoff sim benches/wake.toml wake_1m --corner typ
 
 cases:
 	tclsh tests/cases/make_cases.tcl

@@ -65,6 +65,7 @@ The commands are run from the project's root.
 |---|---|
 | `make` | Runs the converter at 10 uW and 1 mW at the typical corner and prints its figures |
 | `make test` | The project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make wake` | The wake-up benches from the sources' open-circuit voltages, which take too long for CI |
 
 `make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
 that can also be run by hand from the project's root with `ngspice -b benches/NAME.sp`, which reads
