@@ -67,19 +67,6 @@ proc eff::figures {columns} {
         lx_settle_mv [expr {1e3 * $settle}]]
 }
 
-proc eff::main {argv} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) eff.dat]
-    } else {
-        set path eff.dat
-    }
-    dict for {name value} [eff::figures [measure::read_table $path]] {
-        measure::print $name $value
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    eff::main $argv
+    measure::main $argv eff.dat eff::figures
 }

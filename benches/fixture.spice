@@ -17,8 +17,8 @@ L1 vin_c il_b 22u
 RL1 il_b lx_pkg 0.4
 
 * PACKAGE
-* Each lead is 50 mohm. The 1 nH of each lead is left out, because with it the solver stalled
-* every few pulses, from the LX lead ringing near 470 MHz against the 115 pF of drain capacitance.
+* Each lead is 50 mohm. The 1 nH of each lead is left out to save time points, because the LX
+* lead rings near 470 MHz against the 115 pF of drain capacitance.
 Rpk_lx lx_pkg lx 50m
 Rpk_out vout_src vout 50m
 Rpk_pg pgnd 0 50m

@@ -165,3 +165,17 @@ proc measure::peak {time values start stop} {
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# reads the table named on the command line, else TABLE in $SIGNOFF_DIR or here, and prints figures
+proc measure::main {argv table figures} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) $table]
+    } else {
+        set path $table
+    }
+    dict for {name value} [$figures [measure::read_table $path]] {
+        measure::print $name $value
+    }
+}

@@ -55,19 +55,6 @@ proc zcd::figures {columns} {
         loop_delay_ns [expr {1e9 * ($off - [lindex $decisions end])}]]
 }
 
-proc zcd::main {argv} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) zcd.dat]
-    } else {
-        set path zcd.dat
-    }
-    dict for {name value} [zcd::figures [measure::read_table $path]] {
-        measure::print $name $value
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    zcd::main $argv
+    measure::main $argv zcd.dat zcd::figures
 }

@@ -69,22 +69,26 @@ Converter
 - ngspice found no operating point for the whole converter, although each block alone solved. The
   pulse latch, the one-shot latch and the comparator's hysteresis give the full circuit several
   stable states, and gmin and source stepping both failed.
-- We then started every run from an all-zero operating point with VOUT ramping up in 1 us and a
-  bench switch precharging the input capacitor. The solver stalled in every run near VOUT 0.8 V,
-  where the drivers' sense loop switches as the devices come out of weak inversion. The converter
-  decks now start with uic: VOUT is present from t = 0, the blocks power up from 0 V, and the input
-  capacitor starts at its set value by .ic. A first time step of 100 ns failed at once from that
-  start, so every deck gives 1 ns.
+- We then started every run from an all-zero operating point, with VOUT ramping up in 1 us and a
+  bench switch precharging the input capacitor. Runs that start the input at a high voltage
+  stalled near VOUT 0.8 V, where the drivers' sense loop switches as the devices leave weak
+  inversion. The converter decks now start with uic: VOUT is present from t = 0, the blocks power
+  up from 0 V, and the input capacitor starts at its set value by .ic. A first time step of 100 ns
+  failed at once from that start, so every deck gives 1 ns.
 - With ngspice's default tolerances the runs stopped with "timestep too small". The bias and
   comparator nodes carry nA, so every bench runs with gear integration, reltol 1e-4, abstol 1e-14
-  and chgtol 1e-17. That made the first converter runs take 4,000 to 5,000 time points per pulse.
-  trtol 40 halved it without a failed run.
-- Zero-volt ammeters between the input capacitor, the inductor and the VIN pin made runs stop at
-  the input node. They are gone, and the energy drawn from the input node is now the source's
-  energy less the energy that the input capacitor gains.
-- The 1 nH LX lead in series with the inductor rang against the 115 pF of drain capacitance near
-  470 MHz, and the solver stalled on it every few pulses. Every package lead now carries 20 ohm
-  across its inductance for its loss at high frequency.
+  and chgtol 1e-17.
+- trtol 40 cut the time points per pulse by half or more, but runs then stopped with "timestep too
+  small" every few pulses, after the solver had taken a logic edge in one long step. We kept the
+  default trtol. Zero-volt ammeters at the input node made these stops more frequent, and are gone:
+  the energy drawn from the input node is the source's energy less the energy that the input
+  capacitor gains.
+- The 1 nH package leads added about 40 % to the time points of a pulse, mostly from the LX lead
+  ringing near 470 MHz against the 115 pF of drain capacitance. The benches model each lead as
+  50 mohm only.
 - With a 1 us hold-off the comparator, whose delay is near 5 us, was still high after one pulse,
   so the converter fired bursts of three pulses at 1 mW (typical). The hold-off is now 6 us, so it
-  outlasts the comparator's delay after one pulse's VIN step.
+  outlasts the comparator's delay after one pulse's VIN step. VIN then moved by 11.5 mV at most
+  in the eff_1m run at typical, against 20.6 mV with bursts.
+- A converter run simulated a fixed time, so fast corners simulated pulses that no figure uses. A
+  bench counter now stops each run when the pulse after the last measured one starts.

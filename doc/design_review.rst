@@ -102,5 +102,8 @@ Findings
      - At the slow corner a 1 mW pulse drops VIN by 21 mV, and a comparator slower than the 1 us
        hold-off fires a second pulse, so VIN can end 40 mV low before offset.
      - serious
-     - See the results table for ``vin_reg_1m`` at the slow corner.
-     - ``eff_1m`` at the slow corner prints ``vin_err_mv``.
+     - The hold-off is 6 us, longer than the comparator's delay after one pulse's VIN step. With
+       1 us the converter fired bursts of three pulses even at typical. The regulation rows are
+       also held to 40 mV less the comparator's 3-sigma offset (7.2 mV) in the project's own rows
+       ``vin_reg_10u_offset`` and ``vin_reg_1m_offset``.
+     - ``eff_1m`` and ``eff_10u`` print ``vin_err_mv`` at every corner.
