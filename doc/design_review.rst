@@ -26,9 +26,10 @@ Findings
      - serious
      - Pulses fire on the comparator's level after a hold-off (``seq``), so bursts run until VIN is
        below the set point.
-     - ``wake_10u`` and ``wake_1m`` start VIN at the source's open-circuit voltage. ``zcd`` starts
-       VIN 30 mV high in every sample. ``testmode`` is not built yet. Status: see the results
-       table of the README.
+     - ``zcd`` starts VIN 30 mV above the set point in every sample, and every one of the 30
+       samples fired its pulses (met in CI). ``wake_10u`` and ``wake_1m`` start VIN at the
+       source's open-circuit voltage. They take over 20 minutes a run, stay out of CI as
+       ``make wake``, and have not run to completion. ``testmode`` is not built yet.
    * - R2
      - LX rings undamped at the end of each pulse, so the long runs take tens of thousands of
        points per pulse and overrun CI.
@@ -37,7 +38,9 @@ Findings
        its CPU time and point count. LX carries about 115 pF of drain capacitance, so the ring
        impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
      - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
-       turns off). Each converter log holds ``time_points`` and the transient time.
+       turns off) are met at every corner in CI. Each converter log holds ``time_points`` and the
+       transient time. A converter run still takes 15 to 17 minutes against the plan's 5, and CI
+       about 48 minutes against its 30, which the pending list records.
    * - R3
      - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
        0.3 to 0.65 A. A missed ZCD lets the current reverse.
@@ -47,7 +50,8 @@ Findings
        that the ZCD misses. A volt-second replica timer was not adopted, because a stuck ZCD is a
        production reject.
      - ``wake_10u`` and ``wake_1m`` start the pulse latch set by ``.ic`` and hold the inductor
-       current to 60 mA.
+       current to 60 mA. They are outside CI and have not run to completion. In a partial run of
+       ``wake_1m`` at typical the inductor current reached 88 mA, which is case S1.
    * - R4
      - A window of 1024 TCK cycles holds about 7 pulses, so one count is 15 %. An early ZCD trip
        barely changes the charge per pulse.
@@ -61,7 +65,8 @@ Findings
      - serious
      - The ZCD runs at up to 50 uA during the rectifier phase only, and lightly from the start of
        the pulse. Its trip point is advanced by a built-in offset.
-     - ``zcd`` prints ``il_off_pct`` over 30 mismatch samples and ``loop_delay_ns`` beside it.
+     - ``zcd`` prints ``il_off_pct`` over 30 mismatch samples and ``loop_delay_ns`` beside it. Met
+       in CI at typical, -8.1 to +13.3 % at 3 sigma against -15 to +25 %.
    * - R6
      - A one-shot starved by the peaking source's current spreads Ton from 0.5 to 1.8 us. At 1.8 us
        a 1 mW pulse drops VIN by 48 mV at the slow corner.
@@ -69,7 +74,7 @@ Findings
      - The one-shot charges a MIM capacitor from its own trip level through an rppd resistor, so Ton
        follows R C.
      - ``ton`` holds ``oneshot.ton_us`` to 0.8 to 1.2 us at the three corners and at VOUT 1.5 and
-       2.5 V.
+       2.5 V. Met in CI, 0.801 to 1.197 us, with little margin at both ends.
    * - R7
      - The synchroniser moves a pulse near either window edge to the wrong side, so the count
        error reads 1 by chance.
@@ -82,14 +87,17 @@ Findings
      - minor
      - Blanking is about 30 ns (``seq``).
      - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner is outside CI and not run
-       yet. It is listed as pending.
+       yet. It is listed as pending. Blanking was lengthened from 30 to about 80 ns to cover the
+       ZCD's recovery after FULL rises, which leaves less room for this case.
    * - S1
      - The 1 mW source at open circuit puts 2.0 V on VIN with VOUT at 1.5 V. A fixed 1 us Ton
        peaks at 91 mA, and with VIN above VOUT the rectifier current does not fall, so the timeout
        ends it near 135 mA and the next pulse starts from there.
      - serious
-     - Not fixed in this cut. A switch-current limit that ends Ton near 60 mA is the intended fix.
-     - ``wake_1m`` holds the inductor current to 60 mA. Status: see the results table.
+     - Not fixed in this cut. A switch-current limit that ends Ton near 60 mA is the intended fix,
+       listed as pending.
+     - ``wake_1m`` holds the inductor current to 60 mA. It is outside CI, and its partial run at
+       typical reached 88 mA, so the case still fails.
    * - S2
      - A part whose ZCD trips as soon as blanking ends loses about 10 points at 1 mW, yet raises
        the count at the planned test point by only 9 %, inside the spread from Ton.

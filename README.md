@@ -55,7 +55,40 @@ macro in this version.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the transistor-level schematic in ngspice, from `signoff run
+signoff/bugsip.toml` in CI on a clean clone (2026-12-21). No figure comes from an extracted layout or
+from the model, neither of which exists yet. Typical is tt, 27 C, VOUT 2.0 V. Slow is ss, 0 C,
+VOUT 1.5 V, wcs passives, and fast is ff, 85 C, VOUT 2.5 V, bcs passives. The efficiency rows run at
+VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| eff_10u, efficiency at 10 uW | at least 55 % | 89.0 % | 90.8 % | 82.2 % | met on the schematic, core not drawn |
+| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.4 % | 95.1 % | met on the schematic, core not drawn |
+| eff_10u_stretch | at least 70 %, typical | 89.0 % | | | met on the schematic |
+| p_ctrl, controller power with no pulses | at most 600 nW, typical | 270 nW | | | met |
+| vin_reg_10u, VIN from the set point | at most 40 mV | 5.0 mV | 3.4 mV | 4.9 mV | met |
+| vin_reg_1m | at most 40 mV | 11.5 mV | 12.0 mV | 9.0 mV | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -8.1 to +13.3 % | | | met |
+| bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | met |
+| function_typ, net power out at 8 uW in | at least 4.4 uW | 6.6 uW | | | met |
+| function, net power out at 100 uW in | at least 55 uW | FUNC_TYP | FUNC_SLOW | FUNC_FAST | FUNC_STATUS |
+| model_agreement | at most 3 points | | | | model not built |
+| testmode, logic_bench, logic_reset, flow rows | | | | | test logic not built |
+
+Rows of the project's own configuration:
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.979 to 0.992 us | 1.180 to 1.197 us | 0.801 to 0.811 us | met |
+| dead_time_on / dead_time_off | 2 to 10 ns | 3.97 / 4.41 ns | 6.71 / 8.93 ns | 2.74 / 2.71 ns | met |
+| lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | met |
+| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 5.0 / 11.5 mV | 3.4 / 12.0 mV | 4.9 / 9.0 mV | met |
+| wake_10u, wake_1m (`make wake`, outside CI) | settle, at most 60 mA | | | | not run to completion |
+
+The ZCD's loop from its decision to the rectifier gate takes 4.2 to 4.3 ns over the 30 samples. The
+one-shot planted fault (tests/faults/oneshot_rhigh.patch) makes the ton row fail, and the faults
+check passes on it. signoff/pending lists what is still open.
 
 ## Use
 
