@@ -39,8 +39,8 @@ Findings
        impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
      - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
        turns off) are met at every corner in CI. Each converter log holds ``time_points`` and the
-       transient time. A converter run still takes 15 to 17 minutes against the plan's 5, and CI
-       about 48 minutes against its 30, which the pending list records.
+       transient time. A converter run still takes 15 to 20 minutes against the plan's 5, and CI
+       about 43 minutes against its 30, which the pending list records.
    * - R3
      - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
        0.3 to 0.65 A. A missed ZCD lets the current reverse.

@@ -72,7 +72,7 @@ VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
 | zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -8.1 to +13.3 % | | | met |
 | bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | met |
 | function_typ, net power out at 8 uW in | at least 4.4 uW | 6.6 uW | | | met |
-| function, net power out at 100 uW in | at least 55 uW | FUNC_TYP | FUNC_SLOW | FUNC_FAST | FUNC_STATUS |
+| function, net power out at 100 uW in | at least 55 uW | 93.9 uW | 92.7 uW | 86.1 uW | met |
 | model_agreement | at most 3 points | | | | model not built |
 | testmode, logic_bench, logic_reset, flow rows | | | | | test logic not built |
 
