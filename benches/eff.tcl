@@ -14,15 +14,8 @@ proc eff::figures {columns} {
     variable last_pulse
     variable settle_time
 
-    set time [measure::column $columns time]
-    set vin [measure::column $columns vin]
-    set isrc [measure::column $columns isrc]
-    set cin [lindex [measure::column $columns cin] 0]
-    set vout [measure::column $columns vout]
-    set iout [measure::column $columns iout]
-    set pulse [measure::column $columns pulse]
-    set lx [measure::column $columns lx]
-    set vref [measure::column $columns vref]
+    measure::take $columns time vin isrc cin vout iout pulse lx vref
+    set cin [lindex $cin 0]
 
     # pulse edges at half the rail
     set level [expr {0.5 * [lindex $vout end]}]

@@ -53,6 +53,14 @@ proc measure::column {columns name} {
     return [dict get $columns $name]
 }
 
+# sets a variable in the caller for each named vector
+proc measure::take {columns args} {
+    foreach name $args {
+        upvar 1 $name vector
+        set vector [measure::column $columns $name]
+    }
+}
+
 # times at which v crosses level, rising or falling, linearly interpolated
 proc measure::crossings {time values level direction} {
     if {$direction ni {rise fall}} {

@@ -10,12 +10,7 @@ namespace eval zcd {
 proc zcd::figures {columns} {
     variable measured_pulse
 
-    set time [measure::column $columns time]
-    set il [measure::column $columns il]
-    set pulse [measure::column $columns pulse]
-    set gp [measure::column $columns gp]
-    set zc [measure::column $columns zc]
-    set vout [measure::column $columns vout]
+    measure::take $columns time il pulse gp zc vout
     set level [expr {0.5 * [lindex $vout end]}]
 
     # edges of the measured pulse
