@@ -92,3 +92,9 @@ Converter
   in the eff_1m run at typical, against 20.6 mV with bursts.
 - A converter run simulated a fixed time, so fast corners simulated pulses that no figure uses. A
   bench counter now stops each run when the pulse after the last measured one starts.
+- The first CI run on a clean clone failed at the slow corner: eff_10u at VOUT 1.5 V fired 22
+  pulses in 26 ms and eff_1m 24 pulses in 2 ms, because the slow corner's pulses come less often.
+  The runs are now 40 ms and 3 ms long, and the pulse counter still stops them at pulse 26.
+- The efficiency script first set its pulse-edge level from the first sample of VOUT, which is
+  0 V in a run that starts from uic, so it counted noise as pulses. The level is now half of the
+  last sample, and the case is among the script's tests.
