@@ -57,7 +57,8 @@ proc eff::figures {columns} {
         pin_uw [expr {1e6 * $energy_in / $span}] \
         pulses [llength $starts] \
         pulse_rate_khz [expr {1e-3 * ($last_pulse - $first_pulse) / $span}] \
-        lx_settle_mv [expr {1e3 * $settle}]]
+        lx_settle_mv [expr {1e3 * $settle}] \
+        points_per_pulse [measure::points_per_pulse $time $start $stop [expr {$last_pulse - $first_pulse}]]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

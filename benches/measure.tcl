@@ -170,6 +170,20 @@ proc measure::peak {time values start stop} {
     return $best
 }
 
+# simulator time points from start up to stop, per pulse between them
+proc measure::points_per_pulse {time start stop pulses} {
+    if {$pulses < 1 || $stop <= $start} {
+        error "no pulses between $start and $stop"
+    }
+    set count 0
+    foreach t $time {
+        if {$t < $start} continue
+        if {$t >= $stop} break
+        incr count
+    }
+    return [expr {double($count) / $pulses}]
+}
+
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }

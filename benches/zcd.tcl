@@ -47,7 +47,8 @@ proc zcd::figures {columns} {
     return [dict create \
         il_off_pct [expr {100.0 * [measure::value_at $time $il $off] / $peak}] \
         il_peak_ma [expr {1e3 * $peak}] \
-        loop_delay_ns [expr {1e9 * ($off - [lindex $decisions end])}]]
+        loop_delay_ns [expr {1e9 * ($off - [lindex $decisions end])}] \
+        points_per_pulse [measure::points_per_pulse $time [lindex $starts 0] $next $measured_pulse]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

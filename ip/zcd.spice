@@ -27,8 +27,10 @@ XMNA xa xa VSS VSS sg13_hv_nmos w=10u l=2u ; diode for MA current
 * XA PRECHARGE
 * MA is off while LX is low in Ton, so XA would start from 0 V and hold the decision node high for
 * up to 180 ns after FULL rises. A light current keeps XA near its operating point until FULL.
-XMPSW pre FULL VDD VDD sg13_hv_pmos w=2u l=0.4u ; switch
-XMPRE xa pbias pre VDD sg13_hv_pmos w=4u l=2u ; same as XMPRD
+* The switch sits on the XA side, so PRE is held at VDD by the source while the switch is open
+* and does not float on the LX edge.
+XMPRE pre pbias VDD VDD sg13_hv_pmos w=4u l=2u ; same as XMPRD
+XMPSW xa FULL pre VDD sg13_hv_pmos w=2u l=0.4u ; switch
 
 * DECISION NODE
 * A copy of MA's current pulls the node down against a reference taken from the bias mirror.

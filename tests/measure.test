@@ -73,6 +73,18 @@ test eff-vout-ramp {pulse edges are found at half the final VOUT, not the first 
     dict get [eff_case eff_vout_ramp.dat] pulses
 } -result 30
 
+test eff-points {seven time points in each pulse cycle of the window} -body {
+    dict get [eff_case eff_known.dat] points_per_pulse
+} -result 7.0
+
+test points-empty {a window with no pulse gives no figure} -body {
+    measure::points_per_pulse {0 1 2 3} 1 3 0
+} -returnCodes error -match glob -result {no pulses*}
+
+test points-reversed {a window that ends before it starts gives no figure} -body {
+    measure::points_per_pulse {0 1 2 3} 3 1 2
+} -returnCodes error -match glob -result {no pulses*}
+
 test eff-few-pulses {a run with fewer than 25 pulses gives no figure} -body {
     eff_case eff_few_pulses.dat
 } -returnCodes error -match glob -result {only 20 pulses fired*}
@@ -94,6 +106,10 @@ test zcd-known {7 % of the peak at the rectifier's turn-off} -body {
     set figures [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]]
     list [near [dict get $figures il_off_pct] 7.0 0.01] [near [dict get $figures loop_delay_ns] 30.5 0.01]
 } -result {1 1}
+
+test zcd-points {eleven time points in each of the three pulse cycles before the fourth} -body {
+    dict get [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]] points_per_pulse
+} -result 11.0
 
 test zcd-missing {a missing table fails the read} -body {
     zcd::figures [measure::read_table [file join $cases no_such_table.dat]]
