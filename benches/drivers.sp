@@ -60,6 +60,19 @@ XP out in vdd vdd sg13_hv_pmos w=2u l=0.40u
 XN out in vss vss sg13_hv_nmos w=1u l=0.45u
 .ends bench_inverter
 
+* START
+* Without these levels the operating point at the slow corner is found only by ngspice's
+* transient fallback, which can leave a node unsettled. They are the idle state, with both
+* switches off and the damper on.
+.nodeset v(non)=0 v(pon)=0 v(damp)={vdd} v(dampb)=0 v(gn)=0 v(gp)={vdd}
+.nodeset v(xdrv.non_gate)={vdd} v(xdrv.non_1)=0 v(xdrv.non_2)={vdd}
+.nodeset v(xdrv.pon_gate)={vdd} v(xdrv.pon_1)=0 v(xdrv.pon_2)={vdd} v(xdrv.pon_3)=0
+.nodeset v(xdrv.gp_sense_b)=0 v(xdrv.gp_sense)={vdd} v(xdrv.gp_delay)={vdd}
+.nodeset v(xdrv.gp_delay_b)=0 v(xdrv.gp_off)={vdd}
+.nodeset v(xdrv.gn_sense_b)={vdd} v(xdrv.gn_sense)=0 v(xdrv.gn_delay)=0 v(xdrv.gn_off)={vdd}
+.nodeset v(xpwr.damp_n1)=0 v(xpwr.damp_n)={vdd} v(xpwr.damp_p1)={vdd} v(xpwr.damp_p)=0
+.nodeset v(xidle.damp_n1)=0 v(xidle.damp_n)={vdd} v(xidle.damp_p1)={vdd} v(xidle.damp_p)=0
+
 .option method=gear reltol=1e-4 acct
 .save v(gn) v(gp) v(lx) v(pgnd) v(vout) v(vin) i(vdrv) i(vgn) i(vgp) i(vil) i(vlxdi)
 .tran 0.1n {tstop} 0 0.5n
