@@ -4,8 +4,8 @@
 * Covers the upper input range. Both halves reach FIRST through mirrors, so FIRST swings
 * to either rail while this pair alone is on. FIRST falls when INP is above INM.
 XTN TAILN NB VSS VSS sg13_hv_nmos w=2.5u l=4u       $ 1.25 units, 25 nA
-XN1 NLEFT INM TAILN VSS sg13_hv_nmos w=8u l=1.5u    $ 12 um2, 2.9 mV pair sigma
-XN2 NRIGHT INP TAILN VSS sg13_hv_nmos w=8u l=1.5u   $ matches XN1
+XN1 NLEFT INM TAILN VSS sg13_hv_nmos w=8u l=6u      $ 48 um2 for a 1.4 mV pair sigma
+XN2 NRIGHT INP TAILN VSS sg13_hv_nmos w=8u l=6u     $ matches XN1
 XPA NLEFT NLEFT VDD VDD sg13_hv_pmos w=1u l=10u     $ long mirror, small offset share
 XPB FIRST NLEFT VDD VDD sg13_hv_pmos w=1u l=10u     $ matches XPA
 XPC NRIGHT NRIGHT VDD VDD sg13_hv_pmos w=1u l=10u   $ long mirror, small offset share
@@ -20,8 +20,8 @@ XC4 NFOLD VSS cparasitic c=5f                       $ wire estimate
 * PMOS PAIR
 * Covers the lower input range and is mirrored into FIRST the same way.
 XTP TAILP PB VDD VDD sg13_hv_pmos w=2.5u l=10u      $ 1.25 units, 25 nA
-XP1 PLEFT INM TAILP VDD sg13_hv_pmos w=8u l=1u      $ 8 um2, 2.2 mV pair sigma
-XP2 PRIGHT INP TAILP VDD sg13_hv_pmos w=8u l=1u     $ matches XP1
+XP1 PLEFT INM TAILP VDD sg13_hv_pmos w=8u l=8u      $ 64 um2 for a 0.8 mV pair sigma
+XP2 PRIGHT INP TAILP VDD sg13_hv_pmos w=8u l=8u     $ matches XP1
 XNA PLEFT PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ long mirror, small offset share
 XNB FIRST PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ matches XNA
 XNC PRIGHT PRIGHT VSS VSS sg13_hv_nmos w=1u l=10u   $ long mirror, small offset share
