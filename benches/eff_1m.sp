@@ -9,7 +9,6 @@ Bugsip efficiency at 1 mW in, set point 1.0 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 1n 3m 0 0.2u uic
 .include benches/converter_run.spice
 .end

@@ -9,7 +9,6 @@ Bugsip output power at 100 uW in, set point 0.7 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 1n 10m 0 0.5u uic
 .include benches/converter_run.spice
 .end
