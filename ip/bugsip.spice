@@ -1,5 +1,6 @@
 .include bias.spice
 .include vcomp.spice
+.include clamp.spice
 .include oneshot.spice
 .include zcd.spice
 .include seq.spice
@@ -12,9 +13,10 @@
 * ALWAYS ON
 Xbias VOUT VSS nb pb bgood bias
 Xcmp VIN VREF cmp nb pb VOUT VSS vcomp
+Xclamp VIN VREF high p bgood nb pb PGND VOUT VSS clamp
 
 * PULSE
-Xseq cmp done zc bgood p non pon zfull damp dampb VOUT VSS seq
+Xseq cmp high done zc bgood p non pon zfull damp dampb VOUT VSS seq
 Xoneshot p done VOUT VSS oneshot
 Xzcd LX VOUT p zfull zc VOUT VSS zcd
 Xdrivers non pon gn gp VOUT VSS drivers
@@ -33,5 +35,6 @@ XC6 gn VSS cparasitic c=200f
 XC7 gp VSS cparasitic c=200f
 XC8 p VSS cparasitic c=40f
 XC9 pulse_t VSS cparasitic c=50f
+XC10 high VSS cparasitic c=20f
 
 .ends bugsip

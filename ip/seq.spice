@@ -39,6 +39,17 @@ XMP2 n2 b n1 VDD sg13_hv_pmos w=3.6u l=0.4u
 XMP3 y c n2 VDD sg13_hv_pmos w=3.6u l=0.4u
 .ends seq_nor3
 
+.subckt seq_nor4 a b c d y VDD VSS
+XMN1 y a VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XMN2 y b VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XMN3 y c VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XMN4 y d VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XMP1 n1 a VDD VDD sg13_hv_pmos w=4.8u l=0.4u  ; four stacked, quadrupled
+XMP2 n2 b n1 VDD sg13_hv_pmos w=4.8u l=0.4u
+XMP3 n3 c n2 VDD sg13_hv_pmos w=4.8u l=0.4u
+XMP4 y d n3 VDD sg13_hv_pmos w=4.8u l=0.4u
+.ends seq_nor4
+
 * RC DELAY ON THE RISING EDGE
 * The output follows a rise of the input after about 0.69 R C and a fall at once. Current flows only
 * while the capacitor charges, so the timers draw nothing between pulses.
@@ -53,7 +64,7 @@ XI3 xb y VDD VSS seq_inv
 .ends seq_delay
 
 * SEQUENCER
-.subckt seq CMP DONE ZC BGOOD P NON PON ZFULL DAMP DAMPB VDD VSS
+.subckt seq CMP HIGH DONE ZC BGOOD P NON PON ZFULL DAMP DAMPB VDD VSS
 
 * hold-off, 6 us after the pulse ends
 * The hold-off outlasts the comparator's delay after one pulse's VIN step, so a pulse is not
@@ -80,7 +91,8 @@ XG2 zcv tout endb VDD VSS seq_nor2
 XG3 endb BGOOD rst VDD VSS seq_nand2
 XI3 CMP cmpb VDD VSS seq_inv
 XI4 hold holdb VDD VSS seq_inv
-XG4 cmpb holdb rst set VDD VSS seq_nor3
+* HIGH from the input clamp holds off a new pulse and lets a running one end.
+XG4 cmpb holdb rst HIGH set VDD VSS seq_nor4
 XG5 rst qb q VDD VSS seq_nor2
 XG6 set q qb VDD VSS seq_nor2
 
