@@ -102,3 +102,74 @@ for {set k 0} {$k < 4} {incr k} {
     }
 }
 write_table [file join $here zcd_known.dat] {time il pulse gp zc vout} $rows
+
+# WAKE RUN
+# VOUT 2.0 V, set point 1.0 V. Four pulses with on-times of 1, 2, 0.5 and 1 us start at VIN 1.70,
+# 1.50, 1.75 and 1.20 V, so the first two lie above 5*VOUT/(5 + Ton) and the third does not. VIN
+# enters the 40 mV band near 494 us, drops below it at 600 us and is back inside for good at
+# 614.3 us. The inductor peaks at +52 mA in the second pulse and -31 mA after the fourth.
+proc pwl_at {knots t} {
+    foreach {t0 v0} [lrange $knots 0 end-2] {t1 v1} [lrange $knots 2 end] {
+        if {$t >= $t0 && $t <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "time $t outside the knots"
+}
+
+proc wake_rows {vin_knots il_knots pulses stop} {
+    set gate_knots {0 0}
+    foreach {rise fall} $pulses {
+        lappend gate_knots [expr {$rise - 0.5e-9}] 0 [expr {$rise + 0.5e-9}] 2.0
+        if {$fall ne {}} {
+            lappend gate_knots [expr {$fall - 0.5e-9}] 2.0 [expr {$fall + 0.5e-9}] 0
+        }
+    }
+    lappend gate_knots $stop [lindex $gate_knots end]
+    set times {}
+    for {set k 0} {$k <= 90} {incr k} {
+        lappend times [expr {$k / 1e5}]
+    }
+    foreach {t v} [concat $vin_knots $il_knots $gate_knots] {
+        if {$t <= $stop} {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    set rows {}
+    foreach t $times {
+        lappend rows [list $t [pwl_at $vin_knots $t] [pwl_at $il_knots $t] 2.0 1.0 [pwl_at $gate_knots $t]]
+    }
+    return $rows
+}
+
+set names {time vin il vout vref gate}
+set vin_knots {0 1.8 100e-6 1.70 200e-6 1.50 300e-6 1.75 400e-6 1.20 500e-6 1.03 600e-6 0.95
+    700e-6 1.02 800e-6 0.99 900e-6 1.0}
+set pulses {100e-6 101e-6 200e-6 202e-6 300e-6 300.5e-6 400e-6 401e-6}
+set il_knots {0 0 200e-6 0 202e-6 0.052 203e-6 0 400e-6 0 401e-6 0.030 402e-6 -0.031 403e-6 0 900e-6 0}
+write_table [file join $here wake_known.dat] $names [wake_rows $vin_knots $il_knots $pulses 900e-6]
+
+set il_reversed {0 0 200e-6 0 202e-6 0.031 203e-6 0 400e-6 0 401e-6 0.030 402e-6 -0.052 403e-6 0 900e-6 0}
+write_table [file join $here wake_reversed.dat] $names [wake_rows $vin_knots $il_reversed $pulses 900e-6]
+
+# a fifth pulse still on when the run stops
+write_table [file join $here wake_cut.dat] $names \
+    [wake_rows $vin_knots $il_knots [concat $pulses 895e-6 {}] 900e-6]
+
+# VIN 60 mV above the set point at the end
+set rows [wake_rows [lreplace $vin_knots end end 1.06] $il_knots $pulses 900e-6]
+write_table [file join $here wake_unsettled.dat] $names $rows
+
+# a wake table with one garbled value
+set rows [wake_rows $vin_knots $il_knots $pulses 900e-6]
+set channel [open [file join $here wake_garbled.dat] w]
+puts $channel [join $names "  "]
+foreach row $rows {
+    puts $channel [join $row "  "]
+}
+puts $channel "0.00091 1.0 -nan 2.0 1.0 0"
+close $channel
