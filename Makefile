@@ -18,10 +18,15 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# wake-up from the sources' open-circuit voltages, about 80 pulses a run, outside CI
+# wake-up from the sources' open-circuit voltages at the three corners, outside CI
 wake:
-	signoff sim benches/wake.toml wake_10u --corner typ
-	signoff sim benches/wake.toml wake_1m --corner typ
+	@status=0; \
+	for corner in typ slow fast; do \
+		for bench in wake_10u wake_1m; do \
+			signoff sim benches/wake.toml $$bench --corner $$corner || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 cases:
 	tclsh tests/cases/make_cases.tcl

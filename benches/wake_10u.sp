@@ -11,23 +11,19 @@ Bugsip wake-up from the open-circuit voltage of the 10 uW source
 
 * VOUT ramps in 100 us from the source's open-circuit voltage, or from its own level if that is lower
 .param vout_start={min(vsrc, vdd)} vout_ramp=100u
+.param stop_pulse=100000
 
-* pulse latch started in its wrong state
+* LATCHES STARTED WRONG
+* Pulse latch set, one-shot latch done, bias-good delay run out, and the comparator's first stage
+* reading VIN below the set point.
 .ic v(xdut.xseq.q)={vout_start} v(xdut.xseq.qb)=0
+.ic v(xdut.xoneshot.q)={vout_start} v(xdut.xoneshot.qb)=0
+.ic v(xdut.xbias.good)={vout_start}
+.ic v(xdut.xcmp.first)={vout_start}
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* abstol 1e-12 and chgtol 1e-15 stopped the slow-corner wake runs with "timestep too small" at
+* 104 us and 480 us, so these runs keep the tighter charge and current tolerances.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 xtrtol=7
 .tran 1n 2m 0 0.5u uic
-.control
-save v(vin_c) i(l1) v(vref)
-run
-let settled = v(vref)[length(time) - 1] + 0.04
-meas tran t_settle when v(vin_c)=$&settled fall=1
-let settle_us = t_settle * 1e6
-let il_max_ma = 1e3 * vecmax(abs(i(l1)))
-echo "settle_us = $&settle_us"
-echo "il_max_ma = $&il_max_ma"
-let points = length(time)
-echo "time_points = $&points"
-rusage trantime traniter
-.endc
+.include benches/wake_run.spice
 .end
