@@ -71,14 +71,14 @@ XEP3 enb pn VDD VDD sg13_hv_pmos w=1.2u l=0.4u      $ light load
 XC13 enb VSS cparasitic c=5f                        $ wire estimate
 
 * BLEEDER DRIVER
-XGP gate enb VDD VDD sg13_hv_pmos w=8u l=0.4u       $ charges the 0.4 pF gate in about 20 ns
+XGP gate enb VDD VDD sg13_hv_pmos w=8u l=0.4u       $ gate edges far inside the comparator delay
 XGN gate enb VSS VSS sg13_hv_nmos w=4u l=0.45u      $ as XGP
 XC14 gate VSS cparasitic c=20f                      $ wire estimate along the device
 
 * BLEEDER
-* The resistor sets the current, so the bleeder takes 10 to 20 mA at VIN 2.0 V whatever the gate
-* drive. It sits on the VIN side to leave the switch its full gate-source voltage.
+* The resistor sets most of the current, so the bleeder takes 13 to 18 mA at VIN 1.85 V over the
+* corners. It sits on the VIN side to leave the switch its full gate-source voltage.
 XRB VIN drain VSS rppd w=20u l=7.7u                 $ 100 ohm, 1 mA per um of width at 20 mA
-XMB drain gate PGND VSS sg13_hv_nmos w=200u l=0.45u ng=20  $ about 10 ohm, small beside XRB
+XMB drain gate PGND VSS sg13_hv_nmos w=200u l=0.45u ng=20  $ 15 to 25 ohm, small beside XRB
 XC15 drain VSS cparasitic c=20f                     $ wire estimate
 .ends clamp
