@@ -11,11 +11,11 @@ Cin vin_c 0 4.7u
 .ic v(vin_c)={vin0}
 
 * SOLVER
-* The bias and comparators carry nA, so abstol stays at 1e-14. xtrtol gives the whole circuit the
-* default trtol of 7 again, which the pulse counter below would otherwise cut to 1. cshunt puts
+* The bias and comparators carry nA, so abstol and chgtol stay tight. xtrtol gives the whole circuit
+* the default trtol of 7 again, which the pulse counter below would otherwise cut to 1. cshunt puts
 * 0.1 fF from every circuit node to ground, because without it runs stopped at comparator flips
 * with "timestep too small" that no smaller step recovered.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 xtrtol=7 cshunt=1e-16
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 xtrtol=7 cshunt=1e-16
 
 * INDUCTOR
 * The energy drawn from the input node is the source's energy less what the input capacitor

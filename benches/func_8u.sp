@@ -9,6 +9,6 @@ Bugsip output power at 8 uW in, set point 0.4 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 40m 0 5u uic
+.tran 1n 40m 0 1u uic
 .include benches/converter_run.spice
 .end

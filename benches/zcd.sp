@@ -12,7 +12,7 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 * VIN starts 30 mV above the set point, so the first pulses fire in every sample
 .param vin0={vref + 0.03}
 
-.tran 1n 120u 0 0.2u uic
+.tran 1n 120u 0 50n uic
 .control
 set wr_singlescale
 set wr_vecnames

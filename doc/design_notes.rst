@@ -98,3 +98,39 @@ Converter
 - The efficiency script first set its pulse-edge level from the first sample of VOUT, which is
   0 V in a run that starts from uic, so it counted noise as pulses. The level is now half of the
   last sample, and the case is among the script's tests.
+
+Run cost
+--------
+
+We measured the time points of each phase of a pulse from the written vectors of hand runs of
+eff_1m and eff_10u at typical (2026-12-22, schematic). Most points go to chains of small gates
+switching in 50 to 200 ps, each edge costing 20 to 40 points: about 800 at the end of Ton (DONE
+through the sequencer and both driver chains to GP, with the two dead-time delays), 500 at the ZCD
+decision, 200 at the start of a pulse and 170 just before it. Rest between pulses costs little.
+
+- The pulse counter's XSPICE parts made ngspice cut trtol to 1 for the whole circuit. The fixture
+  now sets xtrtol to the default of 7.
+- The ZCD's precharge node floated while its switch was open in toff, and the LX edge kicked it
+  from -1.6 to +2.6 V every pulse. With trtol at 7 the 10 uW runs then stopped with "timestep too
+  small" as the VIN comparator flipped (t = 257 us at typical), and no smaller step recovered them.
+  The switch now sits on the XA side, so the source holds the node at VDD while the switch is open.
+  The zcd_block bench at typical gave the same trip (3.45 mV) and loop delay (33.8 ns) before and
+  after.
+- abstol 1e-12 halved the points again, but runs then stopped during the uic start (t = 2.5 us at
+  1 mW) or at a comparator flip, because the bias and comparators carry a few nA and their
+  hysteresis branch 0.5 nA. abstol stays at 1e-14.
+- Runs that stopped at a comparator flip often went on once ngspice's cshunt put 0.1 fF on every
+  circuit node, so the fixture sets it.
+- chgtol 1e-15 cut the points a pulse from about 3,500 to 2,100 in single runs at typical, with the
+  same figures (eff_1m 95.14 % and 11.5 mV, 52,511 points in 394 s). With the input clamp and the
+  lengthened comparator pairs in place, the same options stopped eff_10u at typical (1.73 ms) and
+  eff_1m at the slow corner (445 us), so chgtol stays at 1e-17.
+- Longer maximum steps (1 us at 1 mW, 5 us at 10 uW), reltol 2e-4 and a larger trtol each cut the
+  points further, but every one of them stopped some run during the uic start or at a comparator
+  flip. Starting from a stored idle state by .ic (it stopped at t = 10 as), from an operating point
+  with the same state as nodesets (no convergence), with ngspice's ramptime, or by loosening the
+  options after a tight start (ngspice kept the first options after resume) did not remove the
+  start as the weak point.
+- A zcd sample took 6,649 points and 68 s with a 0.2 us maximum step, against 23,108 points and
+  177 s with 50 ns, and the same figures (3.04 against 2.96 % of peak). With chgtol back at 1e-17
+  the sample keeps its 50 ns step.
