@@ -1,4 +1,4 @@
-Bugsip at 1 mW in with the set point at 0.5 V, where the input clamp holds VIN
+Bugsip at 1 mW in with the set point at 0.5 V, with the input clamp's duty and bleeder power
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
