@@ -20,6 +20,15 @@ Bias and comparator
   2 uV/us cost about 40 pC of supply charge per output edge, mostly crowbar in the output inverter.
   A second starved inverter brought it to 11 pC.
 
+- The first VIN comparator pairs of 12 and 8 um2 gave a 3-sigma offset (mean +- 3 sigma over 30
+  samples) of 7.5 to 8.8 mV against the 7.2 mV that the offset-margin regulation rows assume.
+  Lengthening them to 48 and 64 um2 brought VREF 0.7 and 1.1 V to +-6.1 mV and added 0.25 to
+  0.5 us of delay. VREF 0.4 V stayed at +-9.4 mV, where we think the NMOS mirrors behind the PMOS
+  pair set the spread.
+- The offset bench stopped with "timestep too small" at the bias core's resistor node in about one
+  sample in ten as the comparator flipped on a slow ramp. Trapezoidal integration brought this to
+  6 of 90, and tighter abstol or vntol only moved the failures to other samples.
+
 One-shot
 --------
 
@@ -45,6 +54,9 @@ Zero-crossing comparator
   48 ns (fast) after FULL, from the LX step coupling into the shared gate of the input pair. The
   sequencer's blanking was lengthened from 30 to about 80 ns to cover it.
 
+- With mismatch, Ton has a sigma of 9.3 ns at typical. Added to the corner ends (1.197 us slow,
+  0.801 us fast) this gives about 1.225 and 0.773 us, outside 0.8 to 1.2 us at both ends.
+
 Power stage and drivers
 -----------------------
 
@@ -62,6 +74,10 @@ Power stage and drivers
   on with the switch. One inverter restored the polarity.
 - The first RC values gave 1.9 ns of dead time at ff, 0 C, 2.5 V. The resistors were lengthened to
   18 and 19.5 kohm, and the slow dead time is now 8.9 ns.
+
+- The drivers bench found its operating point only through ngspice's transient fallback at the
+  slow corner. Nodesets of the idle levels (both switches off, damper on) now give a direct
+  operating point at all three corners, with the dead times unchanged.
 
 Converter
 ---------
@@ -98,6 +114,16 @@ Converter
 - The efficiency script first set its pulse-edge level from the first sample of VOUT, which is
   0 V in a run that starts from uic, so it counted noise as pulses. The level is now half of the
   last sample, and the case is among the script's tests.
+
+- With VIN at or above VOUT the rectifier current did not fall in toff, and the timeout opened
+  the rectifier with tens of mA flowing. An input clamp now holds off pulses about 50 mV above
+  VREF and bleeds VIN down through about 100 ohm.
+- abstol 1e-12 and chgtol 1e-15 with xtrtol 7 stopped the slow-corner wake runs with "timestep too
+  small", at 104 us in a rectifier phase and at 480 us between pulses. With abstol 1e-14 and
+  chgtol 1e-17 they ran through at every corner.
+- At the slow corner with the set point at 1.1 V, each pulse takes about 22 mV from the input
+  capacitor and the source gives back 0.19 mV/us, so pulses come about 120 us apart. Ten pulses of
+  the short wake case cost 348 CPU-seconds, so the CI case stops when pulse 4 starts (108 s).
 
 Run cost
 --------

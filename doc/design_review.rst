@@ -86,18 +86,22 @@ Findings
        ZCD loop may not fit.
      - minor
      - Blanking is about 30 ns (``seq``).
-     - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner is outside CI and not run
-       yet. It is listed as pending. Blanking was lengthened from 30 to about 80 ns to cover the
+     - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner is outside CI
+       (``make crossings``) and recorded in the crossings note. Blanking was lengthened from 30 to about 80 ns to cover the
        ZCD's recovery after FULL rises, which leaves less room for this case.
    * - S1
      - The 1 mW source at open circuit puts 2.0 V on VIN with VOUT at 1.5 V. A fixed 1 us Ton
        peaks at 91 mA, and with VIN above VOUT the rectifier current does not fall, so the timeout
        ends it near 135 mA and the next pulse starts from there.
      - serious
-     - Not fixed in this cut. A switch-current limit that ends Ton near 60 mA is the intended fix,
-       listed as pending.
-     - ``wake_1m`` holds the inductor current to 60 mA. It is outside CI, and its partial run at
-       typical reached 88 mA, so the case still fails.
+     - An input clamp (``clamp``), a second VIN comparator whose pairs are skewed 4:1, trips about
+       50 mV above VREF. While it is high no pulse starts, and a bleeder of about 100 ohm of rppd
+       and a 200 um NMOS draws 13 to 18 mA from VIN to PGND. The trip stays below
+       5*VOUT/(5 + Ton), the level above which the timeout rather than the ZCD would end a pulse.
+     - ``clamp`` holds the trip outside the regulation band and below that level at VREF 0.4 and
+       1.1 V at every corner (43.4 mV at slow, 58.4 mV at fast, margin 66 mV at slow). ``wake_1m``
+       (``make wake``, 2026-12-22) settles in 340 to 446 us with at most 54.3 mA and no pulse above
+       the level at the three corners. ``wake_short`` runs in CI at the slow corner.
    * - S2
      - A part whose ZCD trips as soon as blanking ends loses about 10 points at 1 mW, yet raises
        the count at the planned test point by only 9 %, inside the spread from Ton.
@@ -115,3 +119,111 @@ Findings
        also held to 40 mV less the comparator's 3-sigma offset (7.2 mV) in the project's own rows
        ``vin_reg_10u_offset`` and ``vin_reg_1m_offset``.
      - ``eff_1m`` and ``eff_10u`` print ``vin_err_mv`` at every corner.
+
+Review of the corners, the drawn core and the test logic
+--------------------------------------------------------
+
+A second review read the first cut as built and the work planned next. Its cases T1 to T4 and the
+blanking race are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - T1
+     - A 4096-cycle window with real TCK edges costs 97,000 to 288,000 time points, so a
+       mixed-signal testmode run cannot fit its CPU time.
+     - serious
+     - The window is a parameter of the logic. The mixed-signal run sets about 256 cycles.
+     - The test logic is not built yet and is listed as pending.
+   * - T2
+     - Wake rows with a 100 mA limit passed a converter that never starts, and blocking every
+       pulse while VIN is above VOUT leaves VIN at 2.0 V at slow for good.
+     - serious
+     - The wake rows keep 60 mA, 1,500 us and 800 us at every corner. The input clamp of S1 brings
+       VIN down through its bleeder.
+     - ``make wake`` (2026-12-22, schematic) met every row at the three corners: ``wake_10u``
+       settles in 326 to 413 us with at most 28.4 mA, ``wake_1m`` in 339 to 446 us with at most
+       54.3 mA and no pulse above 5*VOUT/(5 + Ton). Every latch starts wrong by ``.ic``.
+       ``wake_short`` (VIN 150 mV above VREF 1.1 V, VOUT 1.5 V, slow) runs in CI and stops at the
+       fourth pulse, not the tenth, to stay within its CPU time.
+   * - T3
+     - The comparator's hysteresis is as wide as one pulse's VIN step, so pulses come in pairs
+       whatever the hold-off.
+     - serious
+     - We keep the pairs. Cutting the hysteresis would raise the supply charge per output edge of
+       a comparator whose input creeps through its trip point. The model and the datasheet will
+       state the pairs, with the hysteresis and delay that ``vcomp_offset`` prints.
+     - The converter runs fire pairs at every corner (8.0 us apart at 1 mW typical).
+       ``vcomp_offset`` prints 1.7 to 3.2 mV of hysteresis and 4.4 to 7.2 us of delay over 30
+       samples. The model is not built yet.
+   * - T4
+     - A 16-bit saturating count can never saturate in a 4096-cycle window.
+     - serious
+     - The count has 11 bits.
+     - The test logic is not built yet and is listed as pending.
+   * - Blanking
+     - Blanking (rhigh and MIM) and the ZCD's recovery after FULL (MOS) move with different
+       corners, with 80 against 73 ns at typical and about 50 against 48 ns at fast.
+     - minor
+     - The crossings run the 4-pulse zcd bench at ss and tt with bcs passives and at ff with wcs.
+     - Recorded in the crossings note.
+
+Review of the input clamp
+-------------------------
+
+The input clamp of S1 changes the plan, so a reader who had no part in it reviewed the change from
+the specification and the changed plan before it was built, and worked concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - C1
+     - At 1 mW with VREF 0.4 to 0.5 V the pulse rate with a 6 us hold-off may carry only 0.55 to
+       0.92 mW, so the clamp would hold VIN and the bleeder would burn the rest.
+     - serious
+     - The maximum input power at each set point comes from the model and goes in the datasheet.
+     - ``hold_1m`` (``benches/wake.toml``, 1 mW source at VREF 0.5 V, fast, 2026-12-22): the
+       pulses carried the 800 uW that the source gives at 0.5 V at 177 kHz, with 4.7 mV of VIN
+       error, and the clamp stayed low. The model is not built yet.
+   * - C2
+     - A short wake case at VREF + 150 mV with the 10 uW source cannot fail.
+     - serious
+     - The short case uses the 1 mW source at the slow corner, VREF 1.1 V, VOUT 1.5 V, with VIN
+       started at 1.25 V, above the clamp and above 5*VOUT/(5 + Ton), and every latch wrong.
+     - ``wake_short`` in CI: settle 78 us, 59.4 mA against 60 mA, no pulse above the level.
+   * - C3
+     - The first short case would overrun its CPU time.
+     - serious
+     - The short case runs at one corner and stops at the fourth pulse.
+     - 108 CPU-seconds at slow.
+   * - C4
+     - Bursts are one to three pulses long, so the model must take the burst length from a
+       comparator run.
+     - minor
+     - The model will take the hysteresis and delay from ``vcomp_offset``.
+     - The model is not built yet.
+   * - C5
+     - With the clamp, a stuck ZCD lowers the test count (about 19 against 260) instead of
+       raising it.
+     - minor
+     - The logic bench and the datasheet will give two-sided limits on the count.
+     - The test logic is not built yet.
+   * - C6
+     - A pair skewed by narrowing one side would carry a 3-sigma trip spread near 13.6 mV, and the
+       slow wake peak was 57.6 mA against 60 mA.
+     - minor
+     - The skew widens one side (32 against 8 um). The wake peak is a row at every corner.
+     - ``wake_short`` peaks at 59.4 mA at slow, close to its limit. The clamp's trip under
+       mismatch has not been run.
