@@ -11,11 +11,12 @@ Cin vin_c 0 4.7u
 .ic v(vin_c)={vin0}
 
 * SOLVER
-* The bias and comparators carry nA, so abstol and chgtol stay tight. xtrtol gives the whole circuit
-* the default trtol of 7 again, which the pulse counter below would otherwise cut to 1. cshunt puts
-* 0.1 fF from every circuit node to ground, because without it runs stopped at comparator flips
-* with "timestep too small" that no smaller step recovered.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 xtrtol=7 cshunt=1e-16
+* The bias and comparators carry nA, so abstol and chgtol stay tight. cshunt puts 0.1 fF from every
+* circuit node to ground, because without it runs stopped at comparator flips with "timestep too
+* small" that no smaller step recovered. The pulse counter below cuts trtol to 1 for the whole
+* circuit. Setting it back to 7 with xtrtol halved the points a pulse, but a CI run then stopped
+* eff_10u at the slow corner at a comparator flip, so the counter's trtol stays.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16
 
 * INDUCTOR
 * The energy drawn from the input node is the source's energy less what the input capacitor

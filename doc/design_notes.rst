@@ -134,8 +134,12 @@ switching in 50 to 200 ps, each edge costing 20 to 40 points: about 800 at the e
 through the sequencer and both driver chains to GP, with the two dead-time delays), 500 at the ZCD
 decision, 200 at the start of a pulse and 170 just before it. Rest between pulses costs little.
 
-- The pulse counter's XSPICE parts made ngspice cut trtol to 1 for the whole circuit. The fixture
-  now sets xtrtol to the default of 7.
+- The pulse counter's XSPICE parts make ngspice cut trtol to 1 for the whole circuit. xtrtol 7
+  restores the default and halved the points a pulse in single runs at typical, with the same
+  figures. In a CI run on a clean clone (2026-12-22) with xtrtol 7, eff_10u at the slow corner then
+  stopped at a comparator flip at 18.99 ms, and under a full machine the other converter runs took
+  84,574 to 110,015 points and 990 to 1,170 s each. The converter runs keep trtol at 1, and the
+  wake runs, which ran through at every corner with it, keep xtrtol 7.
 - The ZCD's precharge node floated while its switch was open in toff, and the LX edge kicked it
   from -1.6 to +2.6 V every pulse. With trtol at 7 the 10 uW runs then stopped with "timestep too
   small" as the VIN comparator flipped (t = 257 us at typical), and no smaller step recovered them.
@@ -151,6 +155,9 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
   same figures (eff_1m 95.14 % and 11.5 mV, 52,511 points in 394 s). With the input clamp and the
   lengthened comparator pairs in place, the same options stopped eff_10u at typical (1.73 ms) and
   eff_1m at the slow corner (445 us), so chgtol stays at 1e-17.
+- The same comparator flip in a run of the full converter at 10 uW stopped in the same place with
+  itl4 at 100 as with its default of 10, so the stop does not come from the Newton iteration limit.
+  The comparator and its bias alone, driven the same way, ran through.
 - Longer maximum steps (1 us at 1 mW, 5 us at 10 uW), reltol 2e-4 and a larger trtol each cut the
   points further, but every one of them stopped some run during the uic start or at a comparator
   flip. Starting from a stored idle state by .ic (it stopped at t = 10 as), from an operating point
