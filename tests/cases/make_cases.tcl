@@ -16,6 +16,17 @@ proc write_table {path names rows} {
     close $channel
 }
 
+# rows as written, then one last line as given
+proc write_garbled {path names rows last} {
+    set channel [open $path w]
+    puts $channel [join $names "  "]
+    foreach row $rows {
+        puts $channel [join $row "  "]
+    }
+    puts $channel $last
+    close $channel
+}
+
 # CONVERTER RUN
 # Pulses rise at k ms + 0.1 ms and fall at k ms + 0.2 ms. Constant powers give 80 % and 8 uW out.
 # VIN leaves the set point by +12 mV inside the window and by -30 mV before it. LX differs from VIN
@@ -70,14 +81,8 @@ foreach row [converter_rows 30 0.020 -0.035] {
 write_table [file join $here eff_capacitor.dat] $names $rows
 
 # a converter table with one garbled value
-set rows [converter_rows 30 0.020 -0.035]
-set channel [open [file join $here eff_garbled.dat] w]
-puts $channel [join $names "  "]
-foreach row $rows {
-    puts $channel [join $row "  "]
-}
-puts $channel "0.031 0.5 2e-05 4.7e-06 2.0 nan 0 0.5 0.5"
-close $channel
+write_garbled [file join $here eff_garbled.dat] $names [converter_rows 30 0.020 -0.035] \
+    "0.031 0.5 2e-05 4.7e-06 2.0 nan 0 0.5 0.5"
 
 # ZCD RUN
 # Four pulses 10 us apart. In each the current ramps to 20 mA in 1 us and falls at 20 mA/us. ZC rises
@@ -165,11 +170,5 @@ set rows [wake_rows [lreplace $vin_knots end end 1.06] $il_knots $pulses 900e-6]
 write_table [file join $here wake_unsettled.dat] $names $rows
 
 # a wake table with one garbled value
-set rows [wake_rows $vin_knots $il_knots $pulses 900e-6]
-set channel [open [file join $here wake_garbled.dat] w]
-puts $channel [join $names "  "]
-foreach row $rows {
-    puts $channel [join $row "  "]
-}
-puts $channel "0.00091 1.0 -nan 2.0 1.0 0"
-close $channel
+write_garbled [file join $here wake_garbled.dat] $names [wake_rows $vin_knots $il_knots $pulses 900e-6] \
+    "0.00091 1.0 -nan 2.0 1.0 0"
