@@ -7,9 +7,11 @@ SG13G2 built from sg13_hv devices. It holds the rectifier output VIN at a set po
 comparator fires fixed-on-time pulses while VIN is above the set point, and a zero-crossing
 comparator ends each rectifier phase.
 
-Between pulses only a 20 nA peaking bias source and the VIN comparator draw current. The one-shot
-and the zero-crossing comparator are switched on for the 1 to 4 us of each pulse, so the idle floor
-of the controller stays near 0.3 uW.
+Between pulses only a 20 nA peaking bias source, the VIN comparator and the input clamp draw
+current. The one-shot and the zero-crossing comparator are switched on for the 1 to 4 us of each
+pulse, so the idle floor of the controller stays near 0.4 uW. The input clamp holds off pulses
+while VIN is about 50 mV above the set point and bleeds VIN down, so no pulse starts where VIN is
+so close to VOUT that the rectifier current would not fall before the 5 us timeout.
 
 ```
               VIN ──┬──────────────── L 22 uH ──────────┬── LX
@@ -18,6 +20,7 @@ of the controller stays near 0.3 uW.
               ▲        │ ▲  ▲                            │  PMOS rectifier to VOUT
             bias       │ │  └─── zcd ◄── LX, VOUT ───────┤  damping switch to VIN
           (BGOOD)      │ └────── oneshot (Ton)           │
+                       ├──◄ clamp ◄── VIN, VREF (bleeds VIN to PGND)
                        └──► lshift ──► test logic (VDDT) ┘
 ```
 
@@ -27,6 +30,7 @@ of the controller stays near 0.3 uW.
 |---|---|---|
 | bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
 | vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
+| clamp | ip/clamp.spice | Second VIN comparator skewed about 50 mV above VREF, with a current-limited bleeder from VIN to PGND |
 | oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor and a MIM capacitor, biased only while timing |
 | seq | ip/seq.spice | Level trigger with 6 us hold-off, pulse latch, 80 ns ZCD blanking, 5 us rectifier timeout, bias-good reset |
 | drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
