@@ -1,0 +1,27 @@
+* CONVERTER RUN WITH THE RECTIFIER TURN-OFF
+* Writes eff.dat for benches/eff.tcl and zcd.dat for benches/zcd.tcl from one run.
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(pulse_stop)
++ i(l1) v(xdut.gp) v(xdut.zc)
+stop when v(pulse_stop) > 0.5
+run
+let vin = v(vin_c)
+let isrc = -i(vsrc)
+let cin = 0 * time + 4.7e-6
+let vout = v(vout_src)
+let iout = i(vout)
+let pulse = v(xdut.p)
+let lx = v(lx)
+let vref = v(vref)
+wrdata eff.dat vin isrc cin vout iout pulse lx vref
+let il = i(l1)
+let gp = v(xdut.gp)
+let zc = v(xdut.zc)
+wrdata zcd.dat il pulse gp zc vout
+let points = length(time)
+echo "time_points = $&points"
+rusage trantime traniter
+.endc
