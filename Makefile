@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test units signoff wake cases clean
+.PHONY: all test units signoff wake crossings cases clean
 
 # converter at 10 uW and 1 mW, typical corner
 all:
@@ -25,6 +25,23 @@ wake:
 		for bench in wake_10u wake_1m; do \
 			signoff sim benches/wake.toml $$bench --corner $$corner || status=1; \
 		done; \
+	done; \
+	exit $$status
+
+# crossings of the corner ranges, outside CI, at most two ngspice runs at a time
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs
+BLOCK_BENCHES := startup oneshot drivers vcomp clamp lshift zcd_block idle
+SIM_CROSSINGS := signoff sim benches/crossings.toml
+
+crossings:
+	@status=0; \
+	$(SIM_CROSSINGS) eff_vref04 --corner fast --out build/crossings/eff_vref04 & low=$$!; \
+	$(SIM_CROSSINGS) eff_vref11 --corner slow --out build/crossings/eff_vref11 & high=$$!; \
+	wait $$low || status=1; \
+	wait $$high || status=1; \
+	$(SIM_CROSSINGS) zcd --corner ss_bcs,tt_bcs,ff_wcs --samples 0 -j 2 --out build/crossings/zcd || status=1; \
+	for bench in $(BLOCK_BENCHES); do \
+		$(SIM_CROSSINGS) $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
 
