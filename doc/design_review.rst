@@ -85,10 +85,12 @@ Findings
      - At VREF 0.4 V and VOUT 2.5 V toff is 0.19 us, and 0.15 us with short Ton. Blanking plus the
        ZCD loop may not fit.
      - minor
-     - Blanking is about 30 ns (``seq``).
-     - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner is outside CI and not run
-       yet. It is listed as pending. Blanking was lengthened from 30 to about 80 ns to cover the
-       ZCD's recovery after FULL rises, which leaves less room for this case.
+     - Blanking is about 80 ns (``seq``). It was lengthened from 30 ns to cover the ZCD's
+       recovery after FULL rises, which leaves less room for this case.
+     - The crossing run at VREF 0.4 V and VOUT 2.5 V at the fast corner (``make crossings``,
+       outside CI, 2026-12-22, schematic) gives a toff of 0.147 us. The ZCD's recovery pulse (24 to
+       42 ns into the rectifier phase) is blanked, and the ZCD ends every pulse at -1.7 to -2.2 %
+       of the peak current. Met on the schematic.
    * - S1
      - The 1 mW source at open circuit puts 2.0 V on VIN with VOUT at 1.5 V. A fixed 1 us Ton
        peaks at 91 mA, and with VIN above VOUT the rectifier current does not fall, so the timeout
