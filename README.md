@@ -99,6 +99,7 @@ The commands are run from the project's root.
 | `make` | Runs the converter at 10 uW and 1 mW at the typical corner and prints its figures |
 | `make test` | The project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make wake` | The wake-up benches from the sources' open-circuit voltages, which take too long for CI |
+| `make crossings` | The block benches at the crossings of the corner ranges, the zcd run where blanking and the ZCD's recovery move apart, and the converter at both ends of the set-point range, outside CI |
 
 `make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
 that can also be run by hand from the project's root with `ngspice -b benches/NAME.sp`, which reads
@@ -114,3 +115,4 @@ yet, each with its reason.
 
 - doc/design_review.rst: the cases found against the plan and the test or run that covers each.
 - doc/design_notes.rst: each design attempt that failed, with its cause and fix.
+- doc/crossings.rst: the run of the corner crossings, with every figure against its limit.
