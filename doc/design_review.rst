@@ -174,7 +174,9 @@ blanking race are kept here.
        corners, with 80 against 73 ns at typical and about 50 against 48 ns at fast.
      - minor
      - The crossings run the 4-pulse zcd bench at ss and tt with bcs passives and at ff with wcs.
-     - Recorded in the crossings note.
+     - ``make crossings`` (2026-12-22, schematic): the recovery pulse lasted up to 46 ns at tt
+       with bcs passives and up to 57 ns at ff with wcs, blanking covered it in every run, and the
+       ZCD's own decision ended every rectifier phase (-0.9 to +6.4 % of peak).
 
 Review of the input clamp
 -------------------------
