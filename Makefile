@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test units signoff wake cases clean
+.PHONY: all test units signoff layout wake cases clean
 
 # converter at 10 uW and 1 mW, typical corner
 all:
@@ -12,11 +12,15 @@ test: units signoff
 units:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# core cells from the kit's PCells, one GDS each in build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/core.py
 
 # wake-up from the sources' open-circuit voltages, about 80 pulses a run, outside CI
 wake:

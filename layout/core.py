@@ -1,0 +1,312 @@
+import os
+import pya
+
+# LAYERS
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+V1, V2, V3 = (19, 0), (29, 0), (49, 0)
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+
+GAP = 1.2       # between devices in a row, room for the gate riser
+TRACK = 1.0     # channel track pitch
+layout = None
+library = pya.Library.library_by_name("SG13_dev")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*TEXT[layer])).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def pcell(cell, name, x, y, rotation=0, **params):
+    variant = layout.create_cell(name, "SG13_dev", params)
+    transform = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    cell.insert(pya.DCellInstArray(variant.cell_index(), transform))
+    return variant
+
+
+def via(cell, layer, x, y, columns=1, rows=1):
+    pitch = 0.19 + 0.3
+    for i in range(columns):
+        for j in range(rows):
+            xc = x + (i - (columns - 1) / 2) * pitch
+            yc = y + (j - (rows - 1) / 2) * pitch
+            box(cell, layer, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to Metal2, 3 or 4 at one point, with pads between."""
+    layers = [(V1, M2), (V2, M3), (V3, M4)]
+    for cut, metal in layers[:{M2: 1, M3: 2, M4: 3}[top]]:
+        via(cell, cut, x, y)
+        box(cell, metal, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+
+def pitch_of(length):
+    return 0.38 + length
+
+
+# POWER ARRAYS
+# Wide fingers keep the extracted device count down, since every finger becomes one device
+# in each converter run: 25 fingers of 200 um for the switch and 26 of 250 um for the
+# rectifier. GatPoly is salicided like rsil (7 ohm/sq), and each finger is fed from both
+# ends, so a switch finger is 7 * 200 / 0.45 / 12 = 260 ohm of distributed resistance into
+# 10 pF / 25 = 0.4 pF, a time constant of 0.1 ns (rectifier 0.16 ns) against gate edges of
+# 3 to 5 ns.
+
+def power_array(cell, kind, groups, finger, length, x0, y0):
+    mos, tap = ("nmosHV", "ptap1") if kind == "n" else ("pmosHV", "ntap1")
+    pitch = pitch_of(length)
+    stripes, groups_x = [], []
+    x = x0
+    for fingers in groups:
+        pcell(cell, tap, x, y0, w="1u", l="%gu" % finger)
+        box(cell, M1, x + 0.08, y0 - 2.5, x + 0.92, y0 + 0.5)
+        x += 1.7
+        pcell(cell, mos, x, y0, w="%gu" % (finger * fingers), l="%gu" % length, ng=str(fingers))
+        groups_x.append((x, fingers))
+        for k in range(fingers + 1):
+            xc = x + 0.15 + k * pitch
+            stripes.append((xc, "s" if k % 2 == 0 else "d"))
+            box(cell, M1, xc - 0.13, y0, xc + 0.13, y0 + finger)
+        x += 0.3 + fingers * pitch + 0.7
+    pcell(cell, tap, x, y0, w="1u", l="%gu" % finger)
+    box(cell, M1, x + 0.08, y0 - 2.5, x + 0.92, y0 + 0.5)
+    x_end = x + 1
+
+    # gate bar along the top
+    top = y0 + finger
+    for xg, fingers in groups_x:
+        box(cell, POLY, xg + 0.34, top + 0.1, xg + 0.34 + (fingers - 1) * pitch + length, top + 0.7)
+        for k in range(fingers):
+            xc = xg + 0.34 + length / 2 + k * pitch
+            box(cell, CONT, xc - 0.08, top + 0.32, xc + 0.08, top + 0.48)
+    box(cell, M1, x0, top + 0.25, x_end, top + 0.7)
+
+    # gate bar along the bottom on Metal2, joined to the top at the left
+    for xg, fingers in groups_x:
+        right = xg + 0.34 + (fingers - 1) * pitch + length
+        box(cell, POLY, xg + 0.34, y0 - 0.7, right, y0 - 0.1)
+        box(cell, M1, xg + 0.34, y0 - 0.7, right, y0 - 0.25)
+        for k in range(fingers):
+            xc = xg + 0.34 + length / 2 + k * pitch
+            box(cell, CONT, xc - 0.08, y0 - 0.48, xc + 0.08, y0 - 0.32)
+            if k % 3 == 1:
+                via(cell, V1, xc, y0 - 0.475)
+    box(cell, M2, x0 - 1.2, y0 - 0.7, x_end, y0 - 0.25)
+    box(cell, M2, x0 - 1.2, y0 - 0.7, x0 - 0.8, top + 0.725)
+    box(cell, M2, x0 - 1.2, top + 0.225, x0 + 0.7, top + 0.725)
+    via(cell, V1, x0 + 0.5, top + 0.475)
+
+    # straps on Metal2, buses on Metal3
+    x_first, x_last = groups_x[0][0], stripes[-1][0] + 0.3
+    straps = []
+    y = y0 + 0.3
+    while y + 1.4 <= top - 0.3 + 1e-6:
+        net = "s" if len(straps) % 2 == 0 else "d"
+        straps.append((y + 0.7, net))
+        box(cell, M2, x_first, y, x_last, y + 1.4)
+        for xc, stripe_net in stripes:
+            if stripe_net == net:
+                via(cell, V1, xc, y + 0.7, rows=2)
+        y += 2.0
+    buses = []
+    count = int((x_last - x_first + 0.8) / 2.8)
+    spare = (x_last - x_first) - (count * 2.8 - 0.8)
+    for i in range(count):
+        xb = x_first + spare / 2 + i * 2.8
+        buses.append((xb + 1.0, "s" if i % 2 == 0 else "d"))
+        for yc, net in straps:
+            if net == buses[-1][1]:
+                via(cell, V2, xb + 1.0, yc, columns=4, rows=2)
+    return dict(x0=x0, x_end=x_end, y0=y0, top=top, buses=buses, gate_y=top + 0.475,
+                straps=(straps[0][0] - 0.7, straps[-1][0] + 0.7))
+
+
+def ring(cell, tap, x1, y1, x2, y2):
+    """Tie ring on Metal1, inner corner at (x1, y1), outer at (x2, y2), 1 um wide."""
+    pcell(cell, tap, x1 - 1, y1 - 1, w="%gu" % (x2 - x1 + 2), l="1u")
+    pcell(cell, tap, x1 - 1, y2, w="%gu" % (x2 - x1 + 2), l="1u")
+    pcell(cell, tap, x1 - 1, y1 + 0.4, w="1u", l="%gu" % (y2 - y1 - 0.8))
+    pcell(cell, tap, x2, y1 + 0.4, w="1u", l="%gu" % (y2 - y1 - 0.8))
+    for x in (x1 - 1, x2):
+        box(cell, M1, x + 0.08, y1 - 0.5, x + 0.92, y2 + 0.5)
+
+
+def draw_buses(cell, array, net, y1, y2):
+    for xb, bus_net in array["buses"]:
+        if bus_net == net:
+            box(cell, M3, xb - 1.0, y1, xb + 1.0, y2)
+
+
+# ROWS AND CHANNEL
+# Small devices sit in two rows around a channel of Metal3 tracks, one track a net. Every
+# source, drain and gate rises straight to its track: NMOS on Metal2 from below, PMOS on
+# Metal4 from above, so the two rows never meet.
+
+def mos_row(cell, kind, devices, x, y):
+    mos = "nmosHV" if kind == "n" else "pmosHV"
+    risers = []
+    for name, w, length, ng, d, g, s in devices:
+        finger = w / ng
+        pitch = pitch_of(length)
+        y0 = y - finger if kind == "n" else y
+        pcell(cell, mos, x, y0, w="%gu" % w, l="%gu" % length, ng=str(ng))
+        for k in range(ng + 1):
+            xc = x + 0.15 + k * pitch
+            yp = y - 0.225 if kind == "n" else y + 0.225
+            box(cell, M1, xc - 0.145, yp - 0.225, xc + 0.145, yp + 0.225)
+            risers.append((s if k % 2 == 0 else d, xc, yp))
+        top = y0 + finger
+        right = x + 0.34 + (ng - 1) * pitch + length
+        box(cell, POLY, x + 0.34, top + 0.1, right, top + 0.7)
+        for k in range(ng):
+            xc = x + 0.34 + length / 2 + k * pitch
+            box(cell, CONT, xc - 0.08, top + 0.32, xc + 0.08, top + 0.48)
+        box(cell, M1, x - 0.8, top + 0.25, right, top + 0.7)
+        risers.append((g, x - 0.55, top + 0.475))
+        x += 0.3 + ng * pitch + GAP
+    return risers, x
+
+
+def channel(cell, below, above, order, y):
+    """Risers below (Metal2) and above (Metal4) to their tracks; returns track centres."""
+    tracks = {net: y + i * TRACK for i, net in enumerate(order)}
+    spans = {}
+    for net in order:
+        xs = [x for n, x, _ in below + above if n == net]
+        box(cell, M3, min(xs) - 0.4, tracks[net] - 0.25, max(xs) + 0.4, tracks[net] + 0.25)
+        spans[net] = (tracks[net], min(xs) - 0.4, max(xs) + 0.4)
+    for net, x, yp in below:
+        via(cell, V1, x, yp)
+        box(cell, M2, x - 0.13, yp - 0.3, x + 0.13, tracks[net] + 0.25)
+        via(cell, V2, x, tracks[net])
+    for net, x, yp in above:
+        stack(cell, x, yp, M4)
+        box(cell, M4, x - 0.13, tracks[net] - 0.25, x + 0.13, yp + 0.3)
+        via(cell, V3, x, tracks[net])
+    return spans
+
+
+def block(cell, nmos, pmos, order, x, y, extras=None, width=None, ground="VSS", supply="VDD"):
+    """ptap strip, NMOS row, channel, PMOS row, ntap strip, from y upwards."""
+    n_height = max(w / ng for _, w, _, ng, *_ in nmos)
+    p_height = max(w / ng for _, w, _, ng, *_ in pmos)
+    n_top = y + 1.8 + n_height
+    below, n_end = mos_row(cell, "n", nmos, x + 2.0, n_top)
+    below += extras(n_top, n_end) if extras else []
+    channel_y = n_top + 1.6
+    p_bottom = channel_y + (len(order) - 1) * TRACK + 1.6
+    above, p_end = mos_row(cell, "p", pmos, x + 2.0, p_bottom)
+    right = width or max(n_end, p_end, max(px for _, px, _ in below) + 1.5)
+    strip = right - x
+
+    pcell(cell, "ptap1", x, y, w="%gu" % strip, l="1u")
+    below.append((ground, x + 0.5, y + 0.5))
+    ntap_y = p_bottom + p_height + 1.5
+    pcell(cell, "ntap1", x, ntap_y, w="%gu" % strip, l="1u")
+    above.append((supply, x + 0.5, ntap_y + 0.5))
+    box(cell, NWELL, x - 0.8, p_bottom - 0.8, right + 0.8, ntap_y + 1.8)
+    box(cell, TGO, x - 0.8, y - 0.3, right + 0.8, ntap_y + 1.8)
+    tracks = channel(cell, below, above, order, channel_y)
+    return dict(tracks=tracks, right=right, top=ntap_y + 1.3, n_top=n_top)
+
+
+# POWER STAGE
+
+def power():
+    cell = layout.create_cell("power")
+    switch = power_array(cell, "n", [25], 200, 0.45, 0, 0)
+    rectifier = power_array(cell, "p", [26], 250, 0.40, switch["x_end"] + 8, 0)
+
+    # switch: PGND below, LX above, VSS ring
+    ring(cell, "ptap1", -1.5, -2.0, switch["x_end"] + 1.5, switch["top"] + 1.5)
+    top = max(switch["top"], rectifier["top"])
+    ring(cell, "ntap1", rectifier["x0"] - 1.5, -2.0, rectifier["x_end"] + 1.5, rectifier["top"] + 1.5)
+    box(cell, TGO, -3.0, -3.5, switch["x_end"] + 3.0, switch["top"] + 3.0)
+    box(cell, TGO, rectifier["x0"] - 3.0, -3.5, rectifier["x_end"] + 3.0, rectifier["top"] + 3.0)
+    box(cell, NWELL, rectifier["x0"] - 3.3, -3.8, rectifier["x_end"] + 3.3, rectifier["top"] + 3.3)
+
+    lx_y = top + 4.0
+    box(cell, M3, 0, lx_y, rectifier["x_end"], lx_y + 5)
+    box(cell, M3, 0, -10, switch["x_end"], -5)
+    box(cell, M3, rectifier["x0"] - 2.5, -10, rectifier["x_end"] + 2.5, -2.0)
+    for array, low in ((switch, -10), (rectifier, -10)):
+        draw_buses(cell, array, "d", array["straps"][0], lx_y + 5)
+        draw_buses(cell, array, "s", low, array["straps"][1])
+    x = rectifier["x0"] - 2.5 + 0.5
+    while x < rectifier["x_end"] + 2.5 - 0.5:
+        via(cell, V1, x, -2.5)
+        via(cell, V2, x, -2.5)
+        box(cell, M2, x - 0.2, -2.9, x + 0.2, -2.1)
+        x += 2.0
+    label(cell, M3, "LX", 2, lx_y + 2.5)
+    label(cell, M3, "PGND", 2, -7.5)
+    label(cell, M3, "VOUT", rectifier["x0"] + 2, -7.5)
+    label(cell, M1, "VSS", -2.0, 20)
+
+    # gates out on Metal2 through the rings
+    box(cell, M2, -6, switch["gate_y"] - 0.25, switch["x0"], switch["gate_y"] + 0.25)
+    label(cell, M2, "GN", -5.5, switch["gate_y"])
+    via(cell, V1, rectifier["x_end"] - 0.5, rectifier["gate_y"])
+    box(cell, M2, rectifier["x_end"] - 0.7, rectifier["gate_y"] - 0.25,
+        rectifier["x_end"] + 6, rectifier["gate_y"] + 0.25)
+    label(cell, M2, "GP", rectifier["x_end"] + 5.5, rectifier["gate_y"])
+
+    # damping switch and its gate buffers
+    nmos = [
+        ("XMBN1N", 1, 0.45, 1, "damp_n1", "DAMP", "VSS"),
+        ("XMBN2N", 4, 0.45, 1, "damp_n", "damp_n1", "VSS"),
+        ("XMBP1N", 1, 0.45, 1, "damp_p1", "DAMPB", "VSS"),
+        ("XMBP2N", 4, 0.45, 1, "damp_p", "damp_p1", "VSS"),
+        ("XMDN", 150, 0.45, 10, "damp_mid", "damp_n", "VIN"),
+    ]
+    pmos = [
+        ("XMBN1P", 2, 0.40, 1, "damp_n1", "DAMP", "VOUT"),
+        ("XMBN2P", 10, 0.40, 1, "damp_n", "damp_n1", "VOUT"),
+        ("XMBP1P", 2, 0.40, 1, "damp_p1", "DAMPB", "VOUT"),
+        ("XMBP2P", 10, 0.40, 1, "damp_p", "damp_p1", "VOUT"),
+        ("XMDP", 300, 0.40, 20, "damp_mid", "damp_p", "VIN"),
+    ]
+
+    def resistor(n_top, x):
+        # rppd 4 um by 4 um, LX at its far end so the track order keeps LX lowest
+        pcell(cell, "rppd", x + 0.5, n_top - 4.43, w="4u", l="4u", b="0")
+        box(cell, M1, x + 0.52, n_top - 4.86, x + 5.6, n_top - 4.56)
+        return [("damp_mid", x + 2.5, n_top - 4.43 + 4.28), ("LX", x + 5.3, n_top - 4.71)]
+
+    order = ["LX", "VSS", "VIN", "damp_mid", "DAMP", "DAMPB", "damp_n1", "damp_p1", "damp_n", "damp_p", "VOUT"]
+    damping = block(cell, nmos, pmos, order, 0, lx_y + 8, resistor, supply="VOUT")
+    tracks = damping["tracks"]
+    x_drop = damping["right"] - 1.0
+    box(cell, M3, x_drop - 1.0, lx_y + 2, x_drop + 1.0, tracks["LX"][0] + 0.25)
+    box(cell, M3, tracks["LX"][2] - 0.5, tracks["LX"][0] - 0.25, x_drop, tracks["LX"][0] + 0.25)
+    box(cell, M1, 1.0, switch["top"] + 2.0, 3.0, lx_y + 9)
+    x_out = rectifier["x0"] - 2.0
+    box(cell, M3, tracks["VOUT"][2] - 0.5, tracks["VOUT"][0] - 0.25, x_out + 0.4, tracks["VOUT"][0] + 0.25)
+    via(cell, V3, x_out, tracks["VOUT"][0])
+    box(cell, M4, x_out - 0.4, rectifier["top"] + 1.1, x_out + 0.4, tracks["VOUT"][0] + 0.25)
+    stack(cell, x_out, rectifier["top"] + 2.0, M4)
+    for net in ("VIN", "DAMP", "DAMPB"):
+        label(cell, M3, net, tracks[net][1] + 0.2, tracks[net][0])
+    return cell
+
+
+def main():
+    global layout
+    os.makedirs("build/layout", exist_ok=True)
+    for make in (power,):
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        cell = make()
+        layout.write("build/layout/%s.gds" % cell.name)
+
+
+main()
