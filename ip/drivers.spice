@@ -36,8 +36,6 @@ XMN2P non_2 non_1 VDD VDD sg13_hv_pmos w=20u l=0.40u ng=2 ; taper 4
 XMN2N non_2 non_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ; taper 4
 XMN3P GN non_2 VDD VDD sg13_hv_pmos w=75u l=0.40u ng=8 ; 4 ns rise into 10 pF
 XMN3N GN non_2 VSS VSS sg13_hv_nmos w=30u l=0.45u ng=4 ; 3.5 ns fall from 10 pF
-XCN1 non_2 VSS cparasitic c=10f
-XCN2 GN VSS cparasitic c=50f
 
 * RECTIFIER CHAIN
 * Four inverters after the NAND keep GP low only while PON is high and GN is off.
@@ -53,7 +51,5 @@ XMP3P pon_3 pon_2 VDD VDD sg13_hv_pmos w=36u l=0.40u ng=4 ; taper 3
 XMP3N pon_3 pon_2 VSS VSS sg13_hv_nmos w=15u l=0.45u ng=2 ; taper 3
 XMP4P GP pon_3 VDD VDD sg13_hv_pmos w=75u l=0.40u ng=8 ; 3.5 ns rise into 12 pF
 XMP4N GP pon_3 VSS VSS sg13_hv_nmos w=30u l=0.45u ng=4 ; 3 ns fall from 12 pF
-XCP1 pon_3 VSS cparasitic c=10f
-XCP2 GP VSS cparasitic c=50f
 
 .ends drivers

@@ -177,15 +177,16 @@ def mos_row(cell, kind, devices, x, y):
 
 
 def channel(cell, below, above, order, y):
-    """Risers below (Metal2) and above (Metal4) to their tracks; returns track centres."""
+    """Risers below (Metal2) and above (Metal4) to their tracks; returns each track's span."""
     tracks = {net: y + i * TRACK for i, net in enumerate(order)}
     spans = {}
     for net in order:
-        xs = [x for n, x, _ in below + above if n == net]
+        xs = [riser[1] for riser in below + above if riser[0] == net]
         box(cell, M3, min(xs) - 0.4, tracks[net] - 0.25, max(xs) + 0.4, tracks[net] + 0.25)
         spans[net] = (tracks[net], min(xs) - 0.4, max(xs) + 0.4)
-    for net, x, yp in below:
-        via(cell, V1, x, yp)
+    for net, x, yp, *on_metal2 in below:
+        if not on_metal2:
+            via(cell, V1, x, yp)
         box(cell, M2, x - 0.13, yp - 0.3, x + 0.13, tracks[net] + 0.25)
         via(cell, V2, x, tracks[net])
     for net, x, yp in above:
@@ -195,28 +196,69 @@ def channel(cell, below, above, order, y):
     return spans
 
 
-def block(cell, nmos, pmos, order, x, y, extras=None, width=None, ground="VSS", supply="VDD"):
-    """ptap strip, NMOS row, channel, PMOS row, ntap strip, from y upwards."""
+def block(cell, nmos, pmos, order, x, y, extras=None, ground="VSS", supply="VDD"):
+    """ptap strip, NMOS row, channel, PMOS row, ntap strip, from y upwards. Passives from
+    extras sit right of the NMOS row, clear of the strip and the thick-oxide region."""
     n_height = max(w / ng for _, w, _, ng, *_ in nmos)
     p_height = max(w / ng for _, w, _, ng, *_ in pmos)
     n_top = y + 1.8 + n_height
     below, n_end = mos_row(cell, "n", nmos, x + 2.0, n_top)
-    below += extras(n_top, n_end) if extras else []
+    extra_end = n_end
+    if extras:
+        risers, extra_end = extras(n_top, n_end + 1.0)
+        below += risers
     channel_y = n_top + 1.6
     p_bottom = channel_y + (len(order) - 1) * TRACK + 1.6
     above, p_end = mos_row(cell, "p", pmos, x + 2.0, p_bottom)
-    right = width or max(n_end, p_end, max(px for _, px, _ in below) + 1.5)
-    strip = right - x
 
-    pcell(cell, "ptap1", x, y, w="%gu" % strip, l="1u")
+    pcell(cell, "ptap1", x, y, w="%gu" % (n_end - 0.5 - x), l="1u")
     below.append((ground, x + 0.5, y + 0.5))
     ntap_y = p_bottom + p_height + 1.5
-    pcell(cell, "ntap1", x, ntap_y, w="%gu" % strip, l="1u")
+    pcell(cell, "ntap1", x, ntap_y, w="%gu" % (p_end - 0.5 - x), l="1u")
     above.append((supply, x + 0.5, ntap_y + 0.5))
-    box(cell, NWELL, x - 0.8, p_bottom - 0.8, right + 0.8, ntap_y + 1.8)
-    box(cell, TGO, x - 0.8, y - 0.3, right + 0.8, ntap_y + 1.8)
+    box(cell, NWELL, x - 0.8, p_bottom - 0.8, p_end + 0.3, ntap_y + 1.8)
+    box(cell, TGO, x - 0.8, p_bottom - 0.8, p_end + 0.3, ntap_y + 1.8)
+    box(cell, TGO, x - 0.8, y - 0.3, n_end, n_top + 1.0)
     tracks = channel(cell, below, above, order, channel_y)
-    return dict(tracks=tracks, right=right, top=ntap_y + 1.3, n_top=n_top)
+    return dict(tracks=tracks, right=max(n_end, p_end, extra_end), top=ntap_y + 1.8, n_top=n_top)
+
+
+def resistor_chain(cell, name, w, segment, count, x, y_top, start, end):
+    """Series segments hanging from y_top, joined at alternate ends on Metal1."""
+    pitch = w + 1.2
+    y0 = y_top - segment - 0.51
+    ends = (y_top - 0.23, y0 - 0.28)
+    for i in range(count):
+        xs = x + i * pitch
+        pcell(cell, name, xs, y0, w="%gu" % w, l="%gu" % segment, b="0")
+        for yc in ends:
+            box(cell, M1, xs + 0.02, yc - 0.23, xs + w - 0.02, yc + 0.23)
+        if i:
+            yc = ends[i % 2]
+            box(cell, M1, xs - pitch + 0.02, yc - 0.15, xs + w - 0.02, yc + 0.15)
+    risers = [(start, x + w / 2, ends[0])]
+    last = x + (count - 1) * pitch
+    if count % 2:
+        box(cell, M1, last + 0.02, ends[1] - 0.15, last + w + 0.9, ends[1] + 0.15)
+        risers.append((end, last + w + 0.7, ends[1]))
+    else:
+        risers.append((end, last + w / 2, ends[0]))
+    return risers, last + w + 1.5
+
+
+def capacitor(cell, size, x, y_top, top_net, bottom_net):
+    """MIM whose plates come down to Metal2: bottom plate on the left, top plate on the right."""
+    cx, cy = x + 2.1, y_top - size - 0.6
+    pcell(cell, "cmim", cx, cy, w="%gu" % size, l="%gu" % size)
+    box(cell, M5, cx - 2.1, cy + size - 0.8, cx, cy + size + 0.2)
+    pcell(cell, "via_stack", cx - 1.6, cy + size - 0.3, b_layer="Metal2", t_layer="Metal5",
+          vn_columns=2, vn_rows=2)
+    xt = cx + size + 2.0
+    box(cell, TM1, cx + size - 1.0, cy + size - 1.9, xt + 0.82, cy + size - 0.1)
+    pcell(cell, "via_stack", xt, cy + size - 1.0, b_layer="Metal2", t_layer="TopMetal1",
+          vn_columns=2, vn_rows=2)
+    risers = [(bottom_net, cx - 1.6, cy + size - 0.3, M2), (top_net, xt, cy + size - 1.0, M2)]
+    return risers, xt + 2.5
 
 
 # POWER STAGE
@@ -277,10 +319,7 @@ def power():
     ]
 
     def resistor(n_top, x):
-        # rppd 4 um by 4 um, LX at its far end so the track order keeps LX lowest
-        pcell(cell, "rppd", x + 0.5, n_top - 4.43, w="4u", l="4u", b="0")
-        box(cell, M1, x + 0.52, n_top - 4.86, x + 5.6, n_top - 4.56)
-        return [("damp_mid", x + 2.5, n_top - 4.43 + 4.28), ("LX", x + 5.3, n_top - 4.71)]
+        return resistor_chain(cell, "rppd", 4, 4, 1, x, n_top, "damp_mid", "LX")
 
     order = ["LX", "VSS", "VIN", "damp_mid", "DAMP", "DAMPB", "damp_n1", "damp_p1", "damp_n", "damp_p", "VOUT"]
     damping = block(cell, nmos, pmos, order, 0, lx_y + 8, resistor, supply="VOUT")
@@ -299,10 +338,77 @@ def power():
     return cell
 
 
+# GATE DRIVERS
+
+def drivers():
+    cell = layout.create_cell("drivers")
+    nmos = [
+        ("XMSN1", 0.5, 1.0, 1, "gp_sense_b", "GP", "VSS"),
+        ("XMSN2", 0.5, 0.45, 1, "gp_sense", "gp_sense_b", "VSS"),
+        ("XMSN3", 0.5, 0.45, 1, "gp_delay_b", "gp_delay", "VSS"),
+        ("XMSN4", 0.5, 0.45, 1, "gp_off", "gp_delay_b", "VSS"),
+        ("XMSN5", 2, 0.45, 1, "gn_sense_b", "GN", "VSS"),
+        ("XMSN6", 0.5, 0.45, 1, "gn_sense", "gn_sense_b", "VSS"),
+        ("XMSN7", 0.5, 0.45, 1, "gn_off", "gn_delay", "VSS"),
+        ("XMNA3", 2, 0.45, 1, "non_gate", "NON", "non_stack"),
+        ("XMNA4", 2, 0.45, 1, "non_stack", "gp_off", "VSS"),
+        ("XMN1N", 2, 0.45, 1, "non_1", "non_gate", "VSS"),
+        ("XMN2N", 8, 0.45, 1, "non_2", "non_1", "VSS"),
+        ("XMN3N", 30, 0.45, 4, "GN", "non_2", "VSS"),
+        ("XMPA3", 2, 0.45, 1, "pon_gate", "PON", "pon_stack"),
+        ("XMPA4", 2, 0.45, 1, "pon_stack", "gn_off", "VSS"),
+        ("XMP1N", 1.5, 0.45, 1, "pon_1", "pon_gate", "VSS"),
+        ("XMP2N", 5, 0.45, 1, "pon_2", "pon_1", "VSS"),
+        ("XMP3N", 15, 0.45, 2, "pon_3", "pon_2", "VSS"),
+        ("XMP4N", 30, 0.45, 4, "GP", "pon_3", "VSS"),
+    ]
+    pmos = [
+        ("XMSP1", 4, 0.40, 1, "gp_sense_b", "GP", "VDD"),
+        ("XMSP2", 1, 0.40, 1, "gp_sense", "gp_sense_b", "VDD"),
+        ("XMSP3", 1, 0.40, 1, "gp_delay_b", "gp_delay", "VDD"),
+        ("XMSP4", 1, 0.40, 1, "gp_off", "gp_delay_b", "VDD"),
+        ("XMSP5", 0.5, 1.0, 1, "gn_sense_b", "GN", "VDD"),
+        ("XMSP6", 1, 0.40, 1, "gn_sense", "gn_sense_b", "VDD"),
+        ("XMSP7", 1, 0.40, 1, "gn_off", "gn_delay", "VDD"),
+        ("XMNA1", 2, 0.40, 1, "non_gate", "NON", "VDD"),
+        ("XMNA2", 2, 0.40, 1, "non_gate", "gp_off", "VDD"),
+        ("XMN1P", 5, 0.40, 1, "non_1", "non_gate", "VDD"),
+        ("XMN2P", 20, 0.40, 2, "non_2", "non_1", "VDD"),
+        ("XMN3P", 75, 0.40, 8, "GN", "non_2", "VDD"),
+        ("XMPA1", 2, 0.40, 1, "pon_gate", "PON", "VDD"),
+        ("XMPA2", 2, 0.40, 1, "pon_gate", "gn_off", "VDD"),
+        ("XMP1P", 4, 0.40, 1, "pon_1", "pon_gate", "VDD"),
+        ("XMP2P", 12, 0.40, 1, "pon_2", "pon_1", "VDD"),
+        ("XMP3P", 36, 0.40, 4, "pon_3", "pon_2", "VDD"),
+        ("XMP4P", 75, 0.40, 8, "GP", "pon_3", "VDD"),
+    ]
+
+    # dead-time delays: rppd in series segments, each into a MIM
+    def delays(n_top, x):
+        risers = []
+        for resistor, capacitor_net, start, segments in (("gp", "gp_delay", "gp_sense", 3),
+                                                         ("gn", "gn_delay", "gn_sense", 2)):
+            length = {"gp": 75, "gn": 70}[resistor] / segments
+            more, x = resistor_chain(cell, "rppd", 1, length, segments, x, n_top, start, capacitor_net)
+            risers += more
+            more, x = capacitor(cell, 10, x, n_top, capacitor_net, "VSS")
+            risers += more
+        return risers, x
+
+    order = ["VSS", "NON", "PON", "non_gate", "non_stack", "non_1", "non_2", "GN",
+             "pon_gate", "pon_stack", "pon_1", "pon_2", "pon_3", "GP",
+             "gp_sense_b", "gp_sense", "gp_delay", "gp_delay_b", "gp_off",
+             "gn_sense_b", "gn_sense", "gn_delay", "gn_off", "VDD"]
+    core = block(cell, nmos, pmos, order, 0, 0, delays)
+    for net in ("NON", "PON", "GN", "GP", "VSS", "VDD"):
+        label(cell, M3, net, core["tracks"][net][1] + 0.2, core["tracks"][net][0])
+    return cell
+
+
 def main():
     global layout
     os.makedirs("build/layout", exist_ok=True)
-    for make in (power,):
+    for make in (power, drivers):
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         cell = make()
