@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test units signoff layout wake cases clean
+.PHONY: all test units signoff layout layout-plot wake cases clean
 
 # converter at 10 uW and 1 mW, typical corner
 all:
@@ -21,6 +21,10 @@ signoff: layout
 # core cells from the kit's PCells, one GDS each in build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/core.py
+
+# picture of the three core cells, doc/core.png
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/plot.py
 
 # wake-up from the sources' open-circuit voltages, about 80 pulses a run, outside CI
 wake:

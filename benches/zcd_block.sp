@@ -50,10 +50,12 @@ XCLD zc 0 cparasitic c=15f
 .tran 0.5n 47u 0 10n
 .save v(vdiff) v(zc) i(VDDS) i(VOUTS) i(VLX)
 
-.meas tran tzc1 when v(zc)={vdd/2} rise=1 td={tfull1+50n}
-.meas tran vzc1 find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull1+50n}
-.meas tran tzc2 when v(zc)={vdd/2} rise=1 td={tfull2+50n}
-.meas tran vtrip find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull2+50n}
+* ZC is read only after the sequencer's 80 ns blanking, which hides its pulse while the pair
+* recovers from the LX step.
+.meas tran tzc1 when v(zc)={vdd/2} rise=1 td={tfull1+80n}
+.meas tran vzc1 find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull1+80n}
+.meas tran tzc2 when v(zc)={vdd/2} rise=1 td={tfull2+80n}
+.meas tran vtrip find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull2+80n}
 .meas tran tcross param='tfull1+2n+(vstart-vtrip)/rate'
 .meas tran trip_mv param='vtrip*1e3'
 .meas tran delay_ns param='(tzc1-tcross)*1e9'

@@ -3,27 +3,27 @@
 * RECTIFIER-OFF SENSE
 * The first inverter trips near VDD, so the switch waits until GP is high.
 * The RC delay does not move with the MOS corner and holds the fast-corner dead time above 2 ns.
-XMSP1 gp_sense_b GP VDD VDD sg13_hv_pmos w=4u l=0.40u ; strong pull-up for a high trip point
-XMSN1 gp_sense_b GP VSS VSS sg13_hv_nmos w=0.5u l=1u ; weak pull-down
-XMSP2 gp_sense gp_sense_b VDD VDD sg13_hv_pmos w=1u l=0.40u ; drives the RC
-XMSN2 gp_sense gp_sense_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
-XRGP gp_sense gp_delay VSS rppd w=1u l=75u ; 19.5 kohm, 2.9 ns with the MIM
+XMSP1 gp_sense_b GP VDD VDD sg13_hv_pmos w=16u l=0.40u ng=2 ; strong pull-up for a high trip point
+XMSN1 gp_sense_b GP VSS VSS sg13_hv_nmos w=2u l=1u ; weak pull-down
+XMSP2 gp_sense gp_sense_b VDD VDD sg13_hv_pmos w=4u l=0.40u ; drives the RC
+XMSN2 gp_sense gp_sense_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; drives the RC
+XRGP gp_sense gp_delay VSS rppd w=1u l=132u ; 34 kohm, 5.1 ns with the MIM
 XCGP gp_delay VSS cap_cmim w=10u l=10u ; 150 fF
-XMSP3 gp_delay_b gp_delay VDD VDD sg13_hv_pmos w=1u l=0.40u ; minimum
-XMSN3 gp_delay_b gp_delay VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
-XMSP4 gp_off gp_delay_b VDD VDD sg13_hv_pmos w=1u l=0.40u ; minimum
-XMSN4 gp_off gp_delay_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
+XMSP3 gp_delay_b gp_delay VDD VDD sg13_hv_pmos w=4u l=0.40u ; as XMSP2
+XMSN3 gp_delay_b gp_delay VSS VSS sg13_hv_nmos w=2u l=0.45u ; as XMSN2
+XMSP4 gp_off gp_delay_b VDD VDD sg13_hv_pmos w=4u l=0.40u ; drives the wire to the NAND
+XMSN4 gp_off gp_delay_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; as XMSP4
 
 * SWITCH-OFF SENSE
 * The first inverter trips near VSS, so the rectifier waits until GN is low.
-XMSP5 gn_sense_b GN VDD VDD sg13_hv_pmos w=0.5u l=1u ; weak pull-up for a low trip point
-XMSN5 gn_sense_b GN VSS VSS sg13_hv_nmos w=2u l=0.45u ; strong pull-down
-XMSP6 gn_sense gn_sense_b VDD VDD sg13_hv_pmos w=1u l=0.40u ; drives the RC
-XMSN6 gn_sense gn_sense_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
-XRGN gn_sense gn_delay VSS rppd w=1u l=70u ; 18 kohm, 2.7 ns with the MIM
+XMSP5 gn_sense_b GN VDD VDD sg13_hv_pmos w=2u l=1u ; weak pull-up for a low trip point
+XMSN5 gn_sense_b GN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; strong pull-down
+XMSP6 gn_sense gn_sense_b VDD VDD sg13_hv_pmos w=4u l=0.40u ; drives the RC
+XMSN6 gn_sense gn_sense_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; drives the RC
+XRGN gn_sense gn_delay VSS rppd w=1u l=100u ; 26 kohm, 3.9 ns with the MIM
 XCGN gn_delay VSS cap_cmim w=10u l=10u ; 150 fF
-XMSP7 gn_off gn_delay VDD VDD sg13_hv_pmos w=1u l=0.40u ; minimum
-XMSN7 gn_off gn_delay VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum
+XMSP7 gn_off gn_delay VDD VDD sg13_hv_pmos w=4u l=0.40u ; drives the wire to the NAND
+XMSN7 gn_off gn_delay VSS VSS sg13_hv_nmos w=2u l=0.45u ; as XMSP7
 
 * SWITCH CHAIN
 XMNA1 non_gate NON VDD VDD sg13_hv_pmos w=2u l=0.40u ; one sequencer gate load

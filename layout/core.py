@@ -254,10 +254,10 @@ def capacitor(cell, size, x, y_top, top_net, bottom_net):
     pcell(cell, "via_stack", cx - 1.6, cy + size - 0.3, b_layer="Metal2", t_layer="Metal5",
           vn_columns=2, vn_rows=2)
     xt = cx + size + 2.0
-    box(cell, TM1, cx + size - 1.0, cy + size - 1.9, xt + 0.82, cy + size - 0.1)
-    pcell(cell, "via_stack", xt, cy + size - 1.0, b_layer="Metal2", t_layer="TopMetal1",
+    box(cell, TM1, cx + size - 1.0, cy + size - 2.4, xt + 0.82, cy + size - 0.6)
+    pcell(cell, "via_stack", xt, cy + size - 1.5, b_layer="Metal2", t_layer="TopMetal1",
           vn_columns=2, vn_rows=2)
-    risers = [(bottom_net, cx - 1.6, cy + size - 0.3, M2), (top_net, xt, cy + size - 1.0, M2)]
+    risers = [(bottom_net, cx - 1.6, cy + size - 0.3, M2), (top_net, xt, cy + size - 1.5, M2)]
     return risers, xt + 2.5
 
 
@@ -343,13 +343,13 @@ def power():
 def drivers():
     cell = layout.create_cell("drivers")
     nmos = [
-        ("XMSN1", 0.5, 1.0, 1, "gp_sense_b", "GP", "VSS"),
-        ("XMSN2", 0.5, 0.45, 1, "gp_sense", "gp_sense_b", "VSS"),
-        ("XMSN3", 0.5, 0.45, 1, "gp_delay_b", "gp_delay", "VSS"),
-        ("XMSN4", 0.5, 0.45, 1, "gp_off", "gp_delay_b", "VSS"),
-        ("XMSN5", 2, 0.45, 1, "gn_sense_b", "GN", "VSS"),
-        ("XMSN6", 0.5, 0.45, 1, "gn_sense", "gn_sense_b", "VSS"),
-        ("XMSN7", 0.5, 0.45, 1, "gn_off", "gn_delay", "VSS"),
+        ("XMSN1", 2, 1.0, 1, "gp_sense_b", "GP", "VSS"),
+        ("XMSN2", 2, 0.45, 1, "gp_sense", "gp_sense_b", "VSS"),
+        ("XMSN3", 2, 0.45, 1, "gp_delay_b", "gp_delay", "VSS"),
+        ("XMSN4", 2, 0.45, 1, "gp_off", "gp_delay_b", "VSS"),
+        ("XMSN5", 8, 0.45, 2, "gn_sense_b", "GN", "VSS"),
+        ("XMSN6", 2, 0.45, 1, "gn_sense", "gn_sense_b", "VSS"),
+        ("XMSN7", 2, 0.45, 1, "gn_off", "gn_delay", "VSS"),
         ("XMNA3", 2, 0.45, 1, "non_gate", "NON", "non_stack"),
         ("XMNA4", 2, 0.45, 1, "non_stack", "gp_off", "VSS"),
         ("XMN1N", 2, 0.45, 1, "non_1", "non_gate", "VSS"),
@@ -363,13 +363,13 @@ def drivers():
         ("XMP4N", 30, 0.45, 4, "GP", "pon_3", "VSS"),
     ]
     pmos = [
-        ("XMSP1", 4, 0.40, 1, "gp_sense_b", "GP", "VDD"),
-        ("XMSP2", 1, 0.40, 1, "gp_sense", "gp_sense_b", "VDD"),
-        ("XMSP3", 1, 0.40, 1, "gp_delay_b", "gp_delay", "VDD"),
-        ("XMSP4", 1, 0.40, 1, "gp_off", "gp_delay_b", "VDD"),
-        ("XMSP5", 0.5, 1.0, 1, "gn_sense_b", "GN", "VDD"),
-        ("XMSP6", 1, 0.40, 1, "gn_sense", "gn_sense_b", "VDD"),
-        ("XMSP7", 1, 0.40, 1, "gn_off", "gn_delay", "VDD"),
+        ("XMSP1", 16, 0.40, 2, "gp_sense_b", "GP", "VDD"),
+        ("XMSP2", 4, 0.40, 1, "gp_sense", "gp_sense_b", "VDD"),
+        ("XMSP3", 4, 0.40, 1, "gp_delay_b", "gp_delay", "VDD"),
+        ("XMSP4", 4, 0.40, 1, "gp_off", "gp_delay_b", "VDD"),
+        ("XMSP5", 2, 1.0, 1, "gn_sense_b", "GN", "VDD"),
+        ("XMSP6", 4, 0.40, 1, "gn_sense", "gn_sense_b", "VDD"),
+        ("XMSP7", 4, 0.40, 1, "gn_off", "gn_delay", "VDD"),
         ("XMNA1", 2, 0.40, 1, "non_gate", "NON", "VDD"),
         ("XMNA2", 2, 0.40, 1, "non_gate", "gp_off", "VDD"),
         ("XMN1P", 5, 0.40, 1, "non_1", "non_gate", "VDD"),
@@ -388,7 +388,7 @@ def drivers():
         risers = []
         for resistor, capacitor_net, start, segments in (("gp", "gp_delay", "gp_sense", 3),
                                                          ("gn", "gn_delay", "gn_sense", 2)):
-            length = {"gp": 75, "gn": 70}[resistor] / segments
+            length = {"gp": 132, "gn": 100}[resistor] / segments
             more, x = resistor_chain(cell, "rppd", 1, length, segments, x, n_top, start, capacitor_net)
             risers += more
             more, x = capacitor(cell, 10, x, n_top, capacitor_net, "VSS")
@@ -405,10 +405,80 @@ def drivers():
     return cell
 
 
+# ZERO-CROSSING COMPARATOR
+
+def zcd():
+    cell = layout.create_cell("zcd")
+    nmos = [
+        ("XMENN", 1, 0.45, 1, "enb", "EN", "VSS"),
+        ("XMFLN", 1, 0.45, 1, "fullb", "FULL", "VSS"),
+        ("XMNOFF", 1, 0.45, 1, "nbias", "enb", "VSS"),
+        ("XMND", 2, 4, 1, "nbias", "nbias", "VSS"),
+        ("XMNDX", 20, 4, 2, "nbias", "nbias", "light"),
+        ("XMLSW", 4, 0.45, 1, "light", "fullb", "VSS"),
+    ]
+    # trip mirror and MA copy, each pair common-centroid (ABBA)
+    sink = ("XMSB", 6, 4, 1, "gate", "nbias", "VSS")
+    reference = ("XMNR", 7.25, 4, 1, "pbias", "nbias", "VSS")
+    nmos += [sink, reference, reference, sink]
+    diode = ("XMNA", 5, 2, 1, "xa", "xa", "VSS")
+    copy = ("XMNAM", 5, 2, 1, "y", "xa", "VSS")
+    nmos += [diode, copy, copy, diode]
+    nmos += [
+        ("XMYOFF", 1, 0.45, 1, "y", "fullb", "VSS"),
+        ("XMG1N", 1, 0.45, 1, "zcb", "y", "g1"),
+        ("XMG2N", 2, 0.45, 1, "g1", "FULL", "VSS"),
+        ("XMON", 2, 0.45, 1, "ZC", "zcb", "VSS"),
+    ]
+
+    pmos = [
+        ("XMENP", 2, 0.4, 1, "enb", "EN", "VDD"),
+        ("XMFLP", 2, 0.4, 1, "fullb", "FULL", "VDD"),
+        ("XMBSW", 2, 0.4, 1, "bsup", "enb", "VDD"),
+        ("XMGOFF", 2, 0.4, 1, "gate", "EN", "VDD"),
+        ("XMPOFF", 1, 0.4, 1, "pbias", "EN", "VDD"),
+        ("XMPSW", 2, 0.4, 1, "pre", "FULL", "VDD"),
+        ("XMPRE", 4, 2, 1, "xa", "pbias", "pre"),
+    ]
+    load = ("XMPRD", 2, 2, 1, "pbias", "pbias", "VDD")
+    mirror = ("XMPRM", 2, 2, 1, "y", "pbias", "VDD")
+    pmos += [load, mirror, mirror, load]
+    pmos += [
+        ("XMG1P", 1, 0.4, 1, "zcb", "y", "VDD"),
+        ("XMG2P", 2, 0.4, 1, "zcb", "FULL", "VDD"),
+        ("XMOP", 4, 0.4, 1, "ZC", "zcb", "VDD"),
+    ]
+
+    # input pair: twelve units each, ABBA, a dummy at each end
+    dummy = ("dummy", 20, 0.5, 2, "VDD", "VDD", "VDD")
+    unit_a = ("XMA", 20, 0.5, 2, "xa", "gate", "LX")
+    unit_b = ("XMB", 20, 0.5, 2, "gate", "gate", "VOUT")
+    pmos += [dummy] + [unit_a, unit_b, unit_b, unit_a] * 6 + [dummy]
+
+    # bias resistor in ten rhigh segments, and the reference's slowing MIM
+    def passives(n_top, x):
+        risers, x = resistor_chain(cell, "rhigh", 0.5, 30, 10, x, n_top, "bsup", "nbias")
+        more, x = capacitor(cell, 20, x, n_top, "VDD", "pbias")
+        return risers + more, x
+
+    # nets of the input pair nearest the PMOS row, to keep their risers short
+    order = ["VSS", "EN", "FULL", "enb", "fullb", "bsup", "nbias", "light", "y", "g1", "zcb",
+             "ZC", "pre", "pbias", "xa", "gate", "LX", "VOUT", "VDD"]
+    core = block(cell, nmos, pmos, order, 0, 0, passives)
+    for net in ("LX", "VOUT", "EN", "FULL", "ZC", "VDD", "VSS"):
+        label(cell, M3, net, core["tracks"][net][1] + 0.2, core["tracks"][net][0])
+
+    # guard ring, kept out of the n-well by 2 um
+    bottom = core["n_top"] - 33.0
+    ring(cell, "ptap1", -2.5, bottom, core["right"] + 2.0, core["top"] + 2.0)
+    box(cell, M1, -3.0, 0.3, 1.0, 0.7)
+    return cell
+
+
 def main():
     global layout
     os.makedirs("build/layout", exist_ok=True)
-    for make in (power, drivers):
+    for make in (power, drivers, zcd):
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         cell = make()
