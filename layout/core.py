@@ -386,10 +386,10 @@ def drivers():
     # dead-time delays: rppd in series segments, each into a MIM
     def delays(n_top, x):
         risers = []
-        for resistor, capacitor_net, start, segments in (("gp", "gp_delay", "gp_sense", 3),
-                                                         ("gn", "gn_delay", "gn_sense", 2)):
-            length = {"gp": 132, "gn": 100}[resistor] / segments
-            more, x = resistor_chain(cell, "rppd", 1, length, segments, x, n_top, start, capacitor_net)
+        for start, capacitor_net, length, segments in (("gp_sense", "gp_delay", 132, 3),
+                                                       ("gn_sense", "gn_delay", 100, 2)):
+            more, x = resistor_chain(cell, "rppd", 1, length / segments, segments, x, n_top, start,
+                                     capacitor_net)
             risers += more
             more, x = capacitor(cell, 10, x, n_top, capacitor_net, "VSS")
             risers += more
