@@ -1,4 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test units signoff layout extract layout-plot wake cases clean
 

@@ -1,6 +1,9 @@
-# Writes doc/core.png: the power stage, the gate drivers and the ZCD side by side.
+# The three drawn core cells from build/layout, side by side in the kit's layer colours, written
+# to doc/core.png by make layout-plot.
 import os
 import pya
+
+CAPTION = "Bugsip core, drawn layout (make layout-plot): power stage, gate drivers, ZCD"
 
 layout = pya.Layout()
 top = layout.create_cell("core")
@@ -14,12 +17,25 @@ for name in ("power", "drivers", "zcd"):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
     x += box.width() + 20
 
+# port labels off, caption on a layer of its own
+for index in layout.layer_indexes():
+    if layout.get_info(index).datatype == 25:
+        layout.clear_layer(index)
+caption = layout.layer(255, 0)
+top.shapes(caption).insert(pya.DText(CAPTION, 0, top.dbbox().top + 20))
+
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-index = view.load_layout_from(layout) if hasattr(view, "load_layout_from") else view.show_layout(layout, False)
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "0")
+view.set_config("text-color", "#000000")
+view.show_layout(layout, False)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+properties = pya.LayerPropertiesNode()
+properties.source = "255/0"
+properties.name = "caption"
+view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/core.png", 1400, 1000)
+view.save_image("doc/core.png", 1200, 900)
