@@ -54,12 +54,10 @@ def pitch_of(length):
 
 
 # POWER ARRAYS
-# Wide fingers keep the extracted device count down, since every finger becomes one device
-# in each converter run: 25 fingers of 200 um for the switch and 26 of 250 um for the
-# rectifier. GatPoly is salicided like rsil (7 ohm/sq), and each finger is fed from both
-# ends, so a switch finger is 7 * 200 / 0.45 / 12 = 260 ohm of distributed resistance into
-# 10 pF / 25 = 0.4 pF, a time constant of 0.1 ns (rectifier 0.16 ns) against gate edges of
-# 3 to 5 ns.
+# The switch has 25 fingers of 200 um and the rectifier 26 of 250 um. GatPoly is salicided like
+# rsil (7 ohm/sq), and each finger is fed from both ends, so a switch finger is
+# 7 * 200 / 0.45 / 12 = 260 ohm of distributed resistance into 10 pF / 25 = 0.4 pF, a time
+# constant of 0.1 ns (rectifier 0.16 ns) against gate edges of 3 to 5 ns.
 
 def power_array(cell, kind, groups, finger, length, x0, y0):
     mos, tap = ("nmosHV", "ptap1") if kind == "n" else ("pmosHV", "ntap1")

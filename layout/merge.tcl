@@ -44,6 +44,9 @@ proc merge::finger {line} {
 
 # Fingers in parallel share gate, bulk, model, every parameter but the sizes, and the pair of
 # source and drain nets in either order.
+# The kit's PSP cards add their fixed gate resistance (rgo, 35 ohm NMOS and 15 ohm PMOS) once for
+# each instance, so a merged switch has the schematic's gate resistance where Magic's fingers had
+# it in parallel. This moved the extracted dead times by up to 0.44 ns at the fast corner.
 proc merge::key {finger} {
     variable sums
     variable sides
