@@ -79,6 +79,27 @@ Power stage and drivers
   slow corner. Nodesets of the idle levels (both switches off, damper on) now give a direct
   operating point at all three corners, with the dead times unchanged.
 
+Layout
+------
+
+- The extracted dead times were 10.9 ns (on) and 12.4 ns (off) at slow, because 5 to 15 fF of
+  drawn wiring loaded the minimum-size sense inverters at 1.5 V ss. The sense chain was made four
+  times wider, and the rppd delays were lengthened from 75 and 70 um to 132 and 100 um.
+- With the wire loads removed, dead_time_on on the schematic fell to 1.37 ns at fast, because GP's
+  slow final rise puts its 90 % point after the sense trip. The longer gp delay gives 2.27 ns on
+  the schematic and 3.51 ns extracted.
+- Magic extracts one device per finger, 237 MOS devices for the core against 76, and a 6-pulse
+  converter run at 10 uW took 1.6 times the schematic's CPU. layout/merge.tcl merges parallel
+  fingers and keeps all of Magic's capacitance, which brings the same run to 1.0 times.
+- Merging fingers changes PSP's fixed gate resistance, which the kit's cards add once per
+  instance, and moved the extracted dead times by up to 0.44 ns at fast. Both ways meet the rows.
+- A resistor drawn at the wrong length, a smaller MIM and dummies with only their gate on a signal
+  net are all caught by LVS, so none of them can serve as the layout fault. The fault ties every
+  terminal of the ZCD pair's dummies to the decision node, which LVS drops and zcd_turn_off
+  catches at slow (-4.6 mV).
+- The ZCD precharge switch was moved to the XA side after the layout was drawn, so layout/core.py
+  follows it and LVS matches again.
+
 Converter
 ---------
 
