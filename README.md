@@ -94,6 +94,22 @@ The ZCD's loop from its decision to the rectifier gate takes 4.2 to 4.3 ns over 
 one-shot planted fault (tests/faults/oneshot_rhigh.patch) makes the ton row fail, and the faults
 check passes on it. signoff/pending lists what is still open.
 
+## Views
+
+| Block | Schematic | Layout | In the converter benches |
+|---|---|---|---|
+| power, drivers, zcd | ip/ | layout/core.py, one GDS each | extracted, parallel fingers merged |
+| bias, vcomp, clamp, oneshot, seq, lshift | ip/ | not drawn | schematic with estimated wire loads |
+
+![Drawn core: power stage, drivers and ZCD](doc/core.png)
+
+The plot is drawn by `make layout-plot`. Magic extracts one device per finger, which would put
+some 360 MOS instances into every converter run. The project therefore signs off the core on its
+own netlists: `make extract` runs Magic through signoff and layout/merge.tcl merges the parallel
+fingers of each device into one instance with its finger count, keeping all of Magic's
+capacitance. signoff/core.toml (kind analog) checks DRC, LVS and the rows on each drawn block
+alone, and signoff/bugsip.toml simulates the merged netlists in every converter bench.
+
 ## Use
 
 The commands are run from the project's root.
@@ -102,7 +118,10 @@ The commands are run from the project's root.
 |---|---|
 | `make` | Runs the converter at 10 uW and 1 mW at the typical corner and prints its figures |
 | `make test` | The project's own tests, then `signoff run` on every configuration in signoff/ |
-| `make wake` | The wake-up benches from the sources' open-circuit voltages, which take too long for CI |
+| `make wake` | The wake-up benches from the sources' open-circuit voltages at the three corners, which take too long for CI |
+| `make layout` | Draws the core cells from the kit's PCells into build/layout (layout/core.py) |
+| `make extract` | Extracts the core cells with Magic and merges their parallel fingers into build/merged |
+| `make layout-plot` | Draws doc/core.png from the core cells |
 | `make crossings` | The block benches at the crossings of the corner ranges, the zcd run where blanking and the ZCD's recovery move apart, and the converter at both ends of the set-point range, outside CI |
 
 `make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
