@@ -116,7 +116,9 @@ proc wake::figures {columns} {
         il_max_ma [expr {1e3 * $il_max}] \
         pulses_above $above \
         pulses [llength $rises] \
-        ton_max_us [expr {1e6 * $ton_max}]]
+        ton_max_us [expr {1e6 * $ton_max}] \
+        points_per_pulse [measure::points_per_pulse $time [lindex $rises 0] [lindex $rises end] \
+            [expr {[llength $rises] - 1}]]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -65,4 +65,9 @@ test wake-missing-vector {a table without the switch gate fails} -body {
     wake::figures [measure::read_table [file join $cases eff_known.dat]]
 } -returnCodes error -match glob -result {*has no vector*}
 
+# RUN COST
+test wake-points {44 time points from the first pulse to the fourth: the 10 us grid and the edges} -body {
+    near [dict get [wake_case wake_known.dat] points_per_pulse] [expr {44.0 / 3}] 1e-9
+} -result 1
+
 cleanupTests
