@@ -178,7 +178,10 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
   eff_1m at the slow corner (445 us), so chgtol stays at 1e-17.
 - The same comparator flip in a run of the full converter at 10 uW stopped in the same place with
   itl4 at 100 as with its default of 10, so the stop does not come from the Newton iteration limit.
-  The comparator and its bias alone, driven the same way, ran through.
+  The comparator and its bias alone, driven the same way, ran through. With trapezoidal or
+  first-order integration in place of gear, the same run stopped earlier, 4 us into the start.
+- Trapezoidal integration at trtol 1 took about 4,700 points a pulse in an 8-pulse run at 1 mW
+  against about 6,000 with gear, a gain too small to pay for its ringing risk.
 - Longer maximum steps (1 us at 1 mW, 5 us at 10 uW), reltol 2e-4 and a larger trtol each cut the
   points further, but every one of them stopped some run during the uic start or at a comparator
   flip. Starting from a stored idle state by .ic (it stopped at t = 10 as), from an operating point
