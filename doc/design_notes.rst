@@ -25,6 +25,10 @@ Bias and comparator
   Lengthening them to 48 and 64 um2 brought VREF 0.7 and 1.1 V to +-6.1 mV and added 0.25 to
   0.5 us of delay. VREF 0.4 V stayed at +-9.4 mV, where we think the NMOS mirrors behind the PMOS
   pair set the spread.
+- Doubling the width and length of the NMOS mirrors behind the PMOS pair (2/20 um) brought VREF
+  0.4 V to +-5.4 mV (26 of 30 samples, 2026-12-22, schematic) but raised its delay from 7.2 to
+  8.1 us, past the 6 us hold-off. We did not build it in before the converter runs are rechecked
+  with the longer delay.
 - The offset bench stopped with "timestep too small" at the bias core's resistor node in about one
   sample in ten as the comparator flipped on a slow ramp. Trapezoidal integration brought this to
   6 of 90, and tighter abstol or vntol only moved the failures to other samples.
