@@ -59,40 +59,60 @@ macro in this version.
 
 ## Results
 
-All figures come from the transistor-level schematic in ngspice, from `signoff run
-signoff/bugsip.toml` in CI on a clean clone (2026-12-21). No figure comes from an extracted layout or
-from the model, neither of which exists yet. Typical is tt, 27 C, VOUT 2.0 V. Slow is ss, 0 C,
+The figures come from `signoff run` in CI on a clean clone of commit 8c4dba5 (2026-12-22, `.ci/run`,
+73 minutes on 8 cores). The converter benches simulate the extracted core (power stage, drivers and
+ZCD, from Magic with parallel fingers merged) together with the other blocks as schematic, which
+signoff lists as "on the schematic" because not every block is drawn. The dead-time rows run the
+extracted drivers into the extracted power stage alone. Every other row is schematic. No figure
+comes from the model, which does not exist yet. Typical is tt, 27 C, VOUT 2.0 V. Slow is ss, 0 C,
 VOUT 1.5 V, wcs passives, and fast is ff, 85 C, VOUT 2.5 V, bcs passives. The efficiency rows run at
 VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| eff_10u, efficiency at 10 uW | at least 55 % | 89.0 % | 90.8 % | 82.2 % | met on the schematic, core not drawn |
-| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.4 % | 95.1 % | met on the schematic, core not drawn |
-| eff_10u_stretch | at least 70 %, typical | 89.0 % | | | met on the schematic |
-| p_ctrl, controller power with no pulses | at most 600 nW, typical | 270 nW | | | met |
-| vin_reg_10u, VIN from the set point | at most 40 mV | 5.0 mV | 3.4 mV | 4.9 mV | met |
-| vin_reg_1m | at most 40 mV | 11.5 mV | 12.0 mV | 9.0 mV | met |
-| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -8.1 to +13.3 % | | | met |
-| bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | met |
-| function_typ, net power out at 8 uW in | at least 4.4 uW | 6.6 uW | | | met |
-| function, net power out at 100 uW in | at least 55 uW | 93.9 uW | 92.7 uW | 86.1 uW | met |
-| model_agreement | at most 3 points | | | | model not built |
-| testmode, logic_bench, logic_reset, flow rows | | | | | test logic not built |
+| Row | Limit | Typical | Slow | Fast | View | Status |
+|---|---|---|---|---|---|---|
+| eff_10u, efficiency at 10 uW | at least 55 % | 87.6 % | 89.9 % | 79.9 % | extracted core | met |
+| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.4 % | 95.2 % | extracted core | met |
+| eff_10u_stretch | at least 70 %, typical | 87.6 % | | | extracted core | met |
+| p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
+| vin_reg_10u, VIN from the set point | at most 40 mV | 4.8 mV | 3.1 mV | 4.9 mV | extracted core | met |
+| vin_reg_1m | at most 40 mV | 11.3 mV | 11.5 mV | 8.7 mV | extracted core | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -14.6 to +13.9 % | | | extracted core | met, with 0.4 points to spare |
+| bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | schematic | met |
+| function_typ, net power out at 8 uW in | at least 4.4 uW | 6.8 uW | | | extracted core | met |
+| function, net power out at 100 uW in | at least 55 uW | 93.8 uW | 92.6 uW | 86.2 uW | extracted core | met |
+| model_agreement | at most 3 points | | | | | model not built |
+| testmode, logic_bench, logic_reset, flow rows | | | | | | test logic not built |
 
 Rows of the project's own configuration:
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.979 to 0.992 us | 1.180 to 1.197 us | 0.801 to 0.811 us | met |
-| dead_time_on / dead_time_off | 2 to 10 ns | 3.97 / 4.41 ns | 6.71 / 8.93 ns | 2.74 / 2.71 ns | met |
-| lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | met |
-| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 5.0 / 11.5 mV | 3.4 / 12.0 mV | 4.9 / 9.0 mV | met |
-| wake_10u, wake_1m (`make wake`, outside CI) | settle, at most 60 mA | | | | not run to completion |
+| Row | Limit | Typical | Slow | Fast | View | Status |
+|---|---|---|---|---|---|---|
+| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.979 to 0.992 us | 1.180 to 1.197 us | 0.801 to 0.811 us | schematic | met |
+| ton_mismatch, 30 samples, 3 sigma | 0.8 to 1.2 us | 0.953 to 1.009 us | | | schematic | met |
+| dead_time_on / dead_time_off | 2 to 10 ns | 4.80 / 4.87 ns | 8.58 / 9.08 ns | 3.51 / 3.19 ns | extracted | met |
+| dead time mismatch, 30 samples, 3 sigma (on / off) | 2 to 10 ns | 4.70 to 4.92 / 4.74 to 4.99 ns | | | extracted | met |
+| lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
+| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 11.3 mV | 3.1 / 11.5 mV | 4.9 / 8.7 mV | extracted core | met |
+| vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses |
+| clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 52.6 / 50.2 mV | 51.4 / 43.4 mV | 60.2 / 58.4 mV | schematic | met |
+| clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1160 / 463 mV | 758 / 66 mV | 1556 / 858 mV | schematic | met |
+| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77 us / 59.4 mA / 0 | | extracted core | met |
 
-The ZCD's loop from its decision to the rectifier gate takes 4.2 to 4.3 ns over the 30 samples. The
-one-shot planted fault (tests/faults/oneshot_rhigh.patch) makes the ton row fail, and the faults
-check passes on it. signoff/pending lists what is still open.
+The core's own configuration (signoff/core.toml, kind analog) ends in SIGNOFF PASS in the same CI
+run: DRC and LVS clean on power, drivers and zcd, the dead times and LX damping on the extracted
+drivers and power stage, zcd_turn_off on the extracted ZCD (0.45 mV typical, -1.70 mV slow, 0.96 mV
+fast against -3.4 to +5.7 mV), and the layout fault (tests/faults/zcd_dummies_on_y.patch) caught by
+zcd_turn_off at slow. The one-shot's planted fault (tests/faults/oneshot_rhigh.patch) makes the ton
+row fail, and the faults check passes on it.
+
+The full wake runs (`make wake`, 2026-12-22, schematic core) met every row at the three corners:
+wake_10u settles in 326 to 413 us with at most 28.4 mA, wake_1m in 339 to 446 us with at most
+54.3 mA and no pulse above 5*VOUT/(5 + Ton). The crossings of the corner ranges are in
+doc/crossings.rst.
+
+A converter run takes 158,583 to 211,983 time points and 19 to 27 minutes of CPU in this CI run,
+against the 3 minutes it should take, and the transient analyses of `make test` took 459
+CPU-minutes against 120. signoff/pending lists this and everything else that is still open.
 
 ## Views
 
