@@ -38,9 +38,10 @@ Findings
        its CPU time and point count. LX carries about 115 pF of drain capacitance, so the ring
        impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
      - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
-       turns off) are met at every corner in CI. Each converter log holds ``time_points`` and the
-       transient time. A converter run still takes 15 to 20 minutes against the plan's 5, and CI
-       about 43 minutes against its 30, which the pending list records.
+       turns off) are met at every corner in CI. Each converter run prints ``points_per_pulse`` and
+       its transient time. In CI (2026-12-22, extracted core) a converter run took 19 to 27
+       minutes of CPU against 3, and the transient analyses of ``make test`` 459 CPU-minutes
+       against 120, which the pending list records with the attempts of the design notes.
    * - R3
      - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
        0.3 to 0.65 A. A missed ZCD lets the current reverse.
