@@ -28,8 +28,8 @@ Findings
        below the set point.
      - ``zcd`` starts VIN 30 mV above the set point in every sample, and every one of the 30
        samples fired its pulses (met in CI). ``wake_10u`` and ``wake_1m`` start VIN at the
-       source's open-circuit voltage. They take over 20 minutes a run, stay out of CI as
-       ``make wake``, and have not run to completion. ``testmode`` is not built yet.
+       source's open-circuit voltage and reach the set point at the three corners (``make wake``,
+       outside CI, 2026-12-22). ``wake_short`` runs in CI. ``testmode`` is not built yet.
    * - R2
      - LX rings undamped at the end of each pulse, so the long runs take tens of thousands of
        points per pulse and overrun CI.
@@ -50,9 +50,9 @@ Findings
        drivers hold GN low and GP high with no bias. A fixed 5 us timeout ends a rectifier phase
        that the ZCD misses. A volt-second replica timer was not adopted, because a stuck ZCD is a
        production reject.
-     - ``wake_10u`` and ``wake_1m`` start the pulse latch set by ``.ic`` and hold the inductor
-       current to 60 mA. They are outside CI and have not run to completion. In a partial run of
-       ``wake_1m`` at typical the inductor current reached 88 mA, which is case S1.
+     - ``wake_10u`` and ``wake_1m`` start every latch wrong by ``.ic`` and hold the inductor
+       current to 60 mA at the three corners (at most 54.3 mA, ``make wake``, 2026-12-22).
+       ``wake_short`` does the same in CI at the slow corner (59.4 mA).
    * - R4
      - A window of 1024 TCK cycles holds about 7 pulses, so one count is 15 %. An early ZCD trip
        barely changes the charge per pulse.
@@ -67,7 +67,8 @@ Findings
      - The ZCD runs at up to 50 uA during the rectifier phase only, and lightly from the start of
        the pulse. Its trip point is advanced by a built-in offset.
      - ``zcd`` prints ``il_off_pct`` over 30 mismatch samples and ``loop_delay_ns`` beside it. Met
-       in CI at typical, -8.1 to +13.3 % at 3 sigma against -15 to +25 %.
+       in CI at typical on the extracted core, -14.6 to +13.9 % at 3 sigma against -15 to +25 %
+       (-8.1 to +13.3 % on the schematic before the layout), so the low end has little margin.
    * - R6
      - A one-shot starved by the peaking source's current spreads Ton from 0.5 to 1.8 us. At 1.8 us
        a 1 mW pulse drops VIN by 48 mV at the slow corner.
