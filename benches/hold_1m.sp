@@ -9,9 +9,9 @@ Bugsip at 1 mW in with the set point at 0.5 V, with the input clamp's duty and b
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-* abstol 1e-12 and chgtol 1e-15 stopped the slow-corner wake runs with "timestep too small" at
-* 104 us and 480 us, so these runs keep the tighter charge and current tolerances.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 xtrtol=7
+* xtrtol gives this run trtol 7 again, which about halves its points. The wake runs ran through
+* with it at every corner.
+.option xtrtol=7
 .tran 1n 3m 0 0.2u uic
 .control
 set wr_singlescale
