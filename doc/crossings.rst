@@ -8,9 +8,11 @@ closed we ran each block's shortest bench once at seven of these crossings, the 
 bench where blanking and the ZCD's recovery move apart, and the converter at both ends of the
 set-point range. These runs stay out of CI.
 
-Every figure below comes from the schematic (the transistor-level netlists of ip/ in ngspice).
-No figure comes from an extracted layout or from the model, neither of which exists yet. Each bench
-ran once, without mismatch.
+Every figure below comes from the schematic (the transistor-level netlists of ip/ in ngspice) at
+the commit named below, before the drawn core was put back into the benches and before the drivers'
+dead-time sense was resized for the layout. No figure comes from an extracted layout or from the
+model. Each bench ran once, without mismatch. The crossings have not been rerun on the extracted
+core.
 
 Run
 ---
