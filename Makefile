@@ -26,7 +26,7 @@ layout:
 # Magic's netlists of the core cells, parallel fingers merged, in build/merged
 extract: layout
 	signoff extract signoff/core.toml -j 2 -D own=
-	for cell in power drivers zcd; do \
+	for cell in power drivers zcd core; do \
 		tclsh layout/merge.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

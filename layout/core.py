@@ -4,12 +4,13 @@ import pya
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-V1, V2, V3 = (19, 0), (29, 0), (49, 0)
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+V1, V2, V3, V4 = (19, 0), (29, 0), (49, 0), (66, 0)
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25)}
 
 GAP = 1.2       # between devices in a row, room for the gate riser
 TRACK = 1.0     # channel track pitch
 layout = None
+PLACES = {}     # what the core cell needs to know of each leaf cell
 library = pya.Library.library_by_name("SG13_dev")
 
 
@@ -333,6 +334,8 @@ def power():
     stack(cell, x_out, rectifier["top"] + 2.0, M4)
     for net in ("VIN", "DAMP", "DAMPB"):
         label(cell, M3, net, tracks[net][1] + 0.2, tracks[net][0])
+    PLACES["power"] = dict(tracks, lx_y=lx_y + 2.5, x_out=x_out, gn_y=switch["gate_y"],
+                           gp_y=rectifier["gate_y"])
     return cell
 
 
@@ -400,6 +403,7 @@ def drivers():
     core = block(cell, nmos, pmos, order, 0, 0, delays)
     for net in ("NON", "PON", "GN", "GP", "VSS", "VDD"):
         label(cell, M3, net, core["tracks"][net][1] + 0.2, core["tracks"][net][0])
+    PLACES["drivers"] = core["tracks"]
     return cell
 
 
@@ -470,6 +474,108 @@ def zcd():
     bottom = core["n_top"] - 33.0
     ring(cell, "ptap1", -2.5, bottom, core["right"] + 2.0, core["top"] + 2.0)
     box(cell, M1, -3.0, 0.3, 1.0, 0.7)
+    PLACES["zcd"] = core["tracks"]
+    return cell
+
+
+# CORE
+# Power stage on the left, drivers beside its gate stubs, and the ZCD beyond the drivers,
+# mirrored so that its input pair faces the LX strap's way and its bias and logic lie furthest.
+# Straps: GP on Metal2 and GN on Metal4 straight into the drivers' tracks; LX, VOUT and VSS
+# on Metal5, which the leaf cells use only over their MIMs, dropping onto tracks drawn out
+# past the cells' edges. PGND stays the power stage's own.
+
+def drop(cell, x, y, low, high):
+    """Vias from metal low up to metal high at one point, with a pad on each metal."""
+    metals, cuts = [M1, M2, M3, M4, M5], [V1, V2, V3, V4]
+    for i in range(metals.index(low), metals.index(high)):
+        via(cell, cuts[i], x, y)
+        for metal in metals[i:i + 2]:
+            box(cell, metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def port(cell, text, x, y, towards=1):
+    """A core port on a leaf's Metal3 track, from the track's end inwards."""
+    box(cell, M3, min(x, x + 0.6 * towards), y - 0.25, max(x, x + 0.6 * towards), y + 0.25)
+    label(cell, M3, text, x + 0.2 * towards, y)
+
+
+def core(power_cell, drivers_cell, zcd_cell):
+    cell = layout.create_cell("core")
+    p, d, z = PLACES["power"], PLACES["drivers"], PLACES["zcd"]
+    dx = power_cell.dbbox().right + 10.0
+    dy = p["gp_y"] - d["GP"][0]               # the drivers' GP track level with the GP stub
+    edge = dx + drivers_cell.dbbox().right + 8.0  # the ZCD's guard ring, facing the drivers
+    zx = edge + zcd_cell.dbbox().right
+    zy = p["lx_y"] - z["LX"][0]               # the ZCD's LX track level with the LX strap
+    cell.insert(pya.DCellInstArray(power_cell.cell_index(), pya.DTrans(0, 0)))
+    cell.insert(pya.DCellInstArray(drivers_cell.cell_index(), pya.DTrans(dx, dy)))
+    cell.insert(pya.DCellInstArray(zcd_cell.cell_index(), pya.DCplxTrans(1, 180, True, zx, zy)))
+
+    def zcd_track(net, x_end):
+        """A ZCD track drawn out past the ring to x_end; returns its level."""
+        y = zy + z[net][0]
+        box(cell, M3, x_end, y - 0.25, zx - z[net][2] + 0.5, y + 0.25)
+        return y
+
+    def driver_track(net, x_end):
+        y = dy + d[net][0]
+        box(cell, M3, x_end, y - 0.25, dx + d[net][1] + 0.5, y + 0.25)
+        return y
+
+    # GP: Metal2 from the stub onto the top of the drivers' GP riser
+    box(cell, M2, power_cell.dbbox().right - 0.4, p["gp_y"] - 0.25,
+        dx + d["GP"][1] + 0.53, p["gp_y"] + 0.25)
+
+    # GN: up from the stub left of the power stage, across it on Metal4 below its Metal4
+    gn_y = driver_track("GN", dx + d["GN"][1] - 2.8)
+    x_gn = power_cell.dbbox().left + 0.35
+    drop(cell, x_gn, p["gn_y"], M2, M4)
+    box(cell, M4, x_gn - 0.25, p["gn_y"], x_gn + 0.25, gn_y + 0.25)
+    box(cell, M4, x_gn - 0.25, gn_y - 0.25, dx + d["GN"][1] - 2.2, gn_y + 0.25)
+    drop(cell, dx + d["GN"][1] - 2.5, gn_y, M3, M4)
+
+    # VSS: the switch ring's riser to the damping block, the drivers' and the ZCD's VSS tracks
+    vss_y = driver_track("VSS", dx - 3.0)
+    drop(cell, 2.0, vss_y, M1, M5)
+    drop(cell, dx - 2.6, vss_y, M3, M5)
+    zcd_vss = zcd_track("VSS", edge - 2.0)
+    drop(cell, edge - 1.6, vss_y, M4, M5)
+    drop(cell, edge - 1.6, zcd_vss, M3, M4)
+    box(cell, M4, edge - 1.85, vss_y, edge - 1.35, zcd_vss)
+    box(cell, M5, 1.5, vss_y - 1.0, edge - 1.0, vss_y + 1.0)
+    label(cell, M5, "VSS", 3.0, vss_y)
+
+    # VOUT: the rectifier's source riser, the drivers' VDD, the ZCD's VOUT and VDD
+    vout_y = driver_track("VDD", dx - 3.0)
+    via(cell, V4, p["x_out"], vout_y)
+    drop(cell, dx - 2.6, vout_y, M3, M5)
+    zcd_vout, zcd_vdd = zcd_track("VOUT", edge - 2.0), zcd_track("VDD", edge - 2.0)
+    drop(cell, edge - 1.6, vout_y, M4, M5)
+    drop(cell, edge - 1.6, zcd_vout, M3, M4)
+    drop(cell, edge - 1.6, zcd_vdd, M3, M4)
+    box(cell, M4, edge - 1.85, zcd_vout, edge - 1.35, vout_y)
+    box(cell, M5, p["x_out"] - 0.4, vout_y - 1.0, edge - 1.0, vout_y + 1.0)
+    label(cell, M5, "VOUT", p["x_out"] + 1.0, vout_y)
+
+    # LX: from the strap over the rectifier to the ZCD's input pair
+    lx_y = zcd_track("LX", edge - 4.0)
+    for x in range(40, 56, 3):
+        drop(cell, x, lx_y, M3, M5)
+    box(cell, M4, 39.6, lx_y - 0.6, 55.4, lx_y + 0.6)
+    drop(cell, edge - 3.6, lx_y, M3, M5)
+    box(cell, M5, 39.6, lx_y - 0.5, edge - 3.3, lx_y + 0.5)
+    label(cell, M5, "LX", 60.0, lx_y)
+
+    # ports on the leaves' own tracks; PGND on the power stage's bus
+    box(cell, M3, 1.0, -8.0, 3.0, -7.0)
+    label(cell, M3, "PGND", 2.0, -7.5)
+    for net, text in (("VIN", "VIN"), ("DAMP", "damp"), ("DAMPB", "dampb")):
+        port(cell, text, p[net][1], p[net][0])
+    for net, text in (("NON", "non"), ("PON", "pon")):
+        port(cell, text, dx + d[net][1], dy + d[net][0])
+    for net, text in (("EN", "p"), ("FULL", "zfull"), ("ZC", "zc")):
+        port(cell, text, zx - z[net][1], zy + z[net][0], -1)
     return cell
 
 
@@ -481,6 +587,10 @@ def main():
         layout.technology_name = "sg13g2"
         cell = make()
         layout.write("build/layout/%s.gds" % cell.name)
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    core(power(), drivers(), zcd())
+    layout.write("build/layout/core.gds")
 
 
 main()

@@ -1,28 +1,20 @@
-# The three drawn core cells from build/layout, side by side in the kit's layer colours, written
-# to doc/core.png by make layout-plot.
+# The drawn core cell from build/layout/core.gds in the kit's layer colours, written to
+# doc/core.png by make layout-plot.
 import os
 import pya
 
 CAPTION = "Bugsip core, drawn layout (make layout-plot): power stage, gate drivers, ZCD"
 
 layout = pya.Layout()
-top = layout.create_cell("core")
-x = 0.0
-for name in ("power", "drivers", "zcd"):
-    source = pya.Layout()
-    source.read("build/layout/%s.gds" % name)
-    cell = layout.create_cell(name)
-    cell.copy_tree(source.top_cell())
-    box = cell.dbbox()
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
-    x += box.width() + 20
+layout.read("build/layout/core.gds")
+top = layout.cell("core")
 
 # port labels off, caption on a layer of its own
 for index in layout.layer_indexes():
     if layout.get_info(index).datatype == 25:
         layout.clear_layer(index)
 caption = layout.layer(255, 0)
-top.shapes(caption).insert(pya.DText(CAPTION, 0, top.dbbox().top + 20))
+top.shapes(caption).insert(pya.DText(CAPTION, top.dbbox().left, top.dbbox().top + 20))
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -38,4 +30,4 @@ properties.name = "caption"
 view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/core.png", 1200, 900)
+view.save_image("doc/core.png", 1200, 1200)

@@ -119,9 +119,16 @@ CPU-minutes against 120. signoff/pending lists this and everything else that is 
 | Block | Schematic | Layout | In the converter benches |
 |---|---|---|---|
 | power, drivers, zcd | ip/ | layout/core.py, one GDS each | extracted, parallel fingers merged |
+| core (power, drivers, zcd placed and strapped) | ip/core.spice | layout/core.py, build/layout/core.gds | not simulated; DRC and LVS only |
 | bias, vcomp, clamp, oneshot, seq, lshift | ip/ | not drawn | schematic with estimated wire loads |
 
 ![Drawn core: power stage, drivers and ZCD](doc/core.png)
+
+The core cell places the power stage, the drivers beside its gate stubs and the ZCD beyond them,
+mirrored so that its input pair faces LX: the ZCD's ring is 113 um from the power stage and 117 um
+from the LX strap. Straight straps join GP (Metal2), GN (Metal4), and LX, VOUT and VSS (Metal5);
+PGND stays the power stage's own. DRC and LVS of the core are clean (`signoff run
+signoff/core.toml`, 2026-12-22, SIGNOFF PASS, 100,869 um2).
 
 The plot is drawn by `make layout-plot`. Magic extracts one device per finger, which would put
 some 360 MOS instances into every converter run. The project therefore signs off the core on its
