@@ -30,7 +30,7 @@ extract: layout
 		tclsh layout/merge.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-# picture of the three core cells, doc/core.png
+# picture of the drawn core cell, doc/core.png
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/plot.py
 

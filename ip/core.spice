@@ -1,5 +1,3 @@
-* Bugsip core: power stage, gate drivers and ZCD as drawn in the core cell (layout/core.py).
-* The pins are the nets of their use in ip/bugsip.spice; gn and gp stay inside.
 .include zcd.spice
 .include drivers.spice
 .include power.spice
