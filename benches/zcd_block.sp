@@ -48,29 +48,44 @@ XCLD zc 0 cparasitic c=15f
 
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 0.5n 47u 0 10n
-.save v(vdiff) v(zc) i(VDDS) i(VOUTS) i(VLX)
 
-* ZC is read only after the sequencer's 80 ns blanking, which hides its pulse while the pair
-* recovers from the LX step.
-.meas tran tzc1 when v(zc)={vdd/2} rise=1 td={tfull1+80n}
-.meas tran vzc1 find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull1+80n}
-.meas tran tzc2 when v(zc)={vdd/2} rise=1 td={tfull2+80n}
-.meas tran vtrip find v(vdiff) when v(zc)={vdd/2} rise=1 td={tfull2+80n}
-.meas tran tcross param='tfull1+2n+(vstart-vtrip)/rate'
-.meas tran trip_mv param='vtrip*1e3'
-.meas tran delay_ns param='(tzc1-tcross)*1e9'
-.meas tran v_zc_mv param='vzc1*1e3'
+* Trip and delay are read by benches/zcd_block.tcl from the written vectors. ZC can pulse while
+* the pair recovers from the LX step (up to 106 ns after FULL at ss, 85 C, 1.5 V), so the
+* decision is the rise of ZC that no fall follows before FULL falls.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdiff) v(zc) v(full) v(vout) i(VDDS) i(VOUTS) i(VLX)
+run
 
-.meas tran ifd avg i(VDDS) from={tfull1+150n} to={tfull1+300n}
-.meas tran ifo avg i(VOUTS) from={tfull1+150n} to={tfull1+300n}
-.meas tran ifl avg i(VLX) from={tfull1+150n} to={tfull1+300n}
-.meas tran ild avg i(VDDS) from={tfull1-400n} to={tfull1-50n}
-.meas tran ilo avg i(VOUTS) from={tfull1-400n} to={tfull1-50n}
-.meas tran ill avg i(VLX) from={tfull1-400n} to={tfull1-50n}
-.meas tran iod avg i(VDDS) from={tfull2-5u} to={tfull2-2u}
-.meas tran ioo avg i(VOUTS) from={tfull2-5u} to={tfull2-2u}
-.meas tran iol avg i(VLX) from={tfull2-5u} to={tfull2-2u}
-.meas tran i_full_ua param='-(ifd+ifo+ifl)*1e6'
-.meas tran i_light_ua param='-(ild+ilo+ill)*1e6'
-.meas tran i_off_na param='-(iod+ioo+iol)*1e9'
+* SUPPLY CURRENTS
+* The windows are set by tfull1 and tfull2 and must move with them. A .meas card beside this
+* block would make ngspice run the transient twice in batch mode.
+meas tran ifd avg i(VDDS) from=1.65u to=1.8u
+meas tran ifo avg i(VOUTS) from=1.65u to=1.8u
+meas tran ifl avg i(VLX) from=1.65u to=1.8u
+meas tran ild avg i(VDDS) from=1.1u to=1.45u
+meas tran ilo avg i(VOUTS) from=1.1u to=1.45u
+meas tran ill avg i(VLX) from=1.1u to=1.45u
+meas tran iod avg i(VDDS) from=5u to=8u
+meas tran ioo avg i(VOUTS) from=5u to=8u
+meas tran iol avg i(VLX) from=5u to=8u
+let i_full_ua = -(ifd + ifo + ifl) * 1e6
+let i_light_ua = -(ild + ilo + ill) * 1e6
+let i_off_na = -(iod + ioo + iol) * 1e9
+echo "i_full_ua = $&i_full_ua"
+echo "i_light_ua = $&i_light_ua"
+echo "i_off_na = $&i_off_na"
+
+* WAVEFORMS FOR TRIP AND DELAY
+option numdgt=9
+let diff = v(vdiff)
+let output = v(zc)
+let gate = v(full)
+let supply = v(vout)
+wrdata zcd_block.dat diff output gate supply
+let points = length(time)
+echo "time_points = $&points"
+rusage trantime traniter
+.endc
 .end

@@ -172,3 +172,55 @@ write_table [file join $here wake_unsettled.dat] $names $rows
 # a wake table with one garbled value
 write_garbled [file join $here wake_garbled.dat] $names [wake_rows $vin_knots $il_knots $pulses 900e-6] \
     "0.00091 1.0 -nan 2.0 1.0 0"
+
+# ZCD BLOCK RUN
+# FULL is high from 1.5 to 2.0 us and from 10 us to the end at 47 us. V(LX)-V(VOUT) steps to
+# 22.7 mV and falls at 68 uV/ns in the first window, and steps to 7 mV and falls at 0.25 uV/ns in
+# the second. ZC rises at 4.0 mV on the slow ramp (22.002 us) and 30 ns after the fast ramp
+# crosses 4.0 mV (1.807 us), and falls after FULL.
+proc zcd_block_rows {output_knots} {
+    set diff_knots {0 -1.95 1.5e-6 -1.95 1.502e-6 0.0227 2.002e-6 -0.0113 2.05e-6 -1.5 9.0e-6 -1.5
+        10.0e-6 -1.95 10.002e-6 0.007 46.002e-6 -0.002 47e-6 -0.002}
+    set gate_knots {0 0 1.5e-6 0 1.502e-6 2.0 2.0e-6 2.0 2.002e-6 0 10.0e-6 0 10.002e-6 2.0 47e-6 2.0}
+    set times {}
+    for {set k 0} {$k <= 470} {incr k} {
+        lappend times [expr {$k * 1e-7}]
+    }
+    foreach {t v} [concat $diff_knots $gate_knots $output_knots] {
+        lappend times $t
+    }
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        lappend rows [list $t [pwl_at $diff_knots $t] [pwl_at $output_knots $t] [pwl_at $gate_knots $t] 2.0]
+    }
+    return $rows
+}
+
+# a rise of ZC from 0 to 2 V centred on each time
+proc edges {args} {
+    set knots {0 0}
+    set high 0
+    foreach t $args {
+        set before [expr {$high ? 2.0 : 0.0}]
+        set high [expr {!$high}]
+        lappend knots [expr {$t - 0.5e-9}] $before [expr {$t + 0.5e-9}] [expr {2.0 - $before}]
+    }
+    lappend knots 47e-6 [lindex $knots end]
+    return $knots
+}
+
+set names {time diff output gate supply}
+set decisions {1.807e-6 2.0035e-6 22.002e-6}
+write_table [file join $here zcd_block_known.dat] $names [zcd_block_rows [edges {*}$decisions]]
+
+# the pair's recovery pulse 54 to 91 ns after FULL, and 54 to 106 ns on the slow ramp
+write_table [file join $here zcd_block_recovery.dat] $names \
+    [zcd_block_rows [edges 1.554e-6 1.591e-6 1.807e-6 2.0035e-6 10.054e-6 10.106e-6 22.002e-6]]
+
+# the recovery pulse and no decision on the fast ramp
+write_table [file join $here zcd_block_undecided.dat] $names \
+    [zcd_block_rows [edges 1.554e-6 1.591e-6 22.002e-6]]
+
+# a ZCD block table with one garbled value
+write_garbled [file join $here zcd_block_garbled.dat] $names [zcd_block_rows [edges {*}$decisions]] \
+    "4.7e-05 -0.002 2.0 nan 2.0"
