@@ -49,9 +49,9 @@ XCLD zc 0 cparasitic c=15f
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran 0.5n 47u 0 10n
 
-* Trip and delay are read by benches/zcd_block.tcl from the written vectors. ZC can pulse while
-* the pair recovers from the LX step (up to 106 ns after FULL at ss, 85 C, 1.5 V), so the
-* decision is the rise of ZC that no fall follows before FULL falls.
+* Trip and delay are read by benches/zcd_block.tcl from the written vectors. ZC pulses for up to
+* about 100 ns after FULL while the pair recovers from the LX step, so the decision is the rise of
+* ZC that no fall follows before FULL falls.
 .control
 set wr_singlescale
 set wr_vecnames

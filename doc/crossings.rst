@@ -127,13 +127,13 @@ vcomp largest hyst., mV    5.08        3.95        4.73          4.85    4.08   
 lshift.tpd_ns              1.34        0.81        0.47          0.75    0.72    0.72    0.78
 lshift.i_static_na         0.003       0.049       0.002         0.001   0.001   0.003   0.003   0
 lshift.i_vddt0_na          0.002       0.019       0.000         0.000   0.000   0.001   0.012   0
-zcd_block.trip_mv          (6.99)      4.48        1.91          3.25    3.73    3.39    3.52
-zcd_block.delay_ns         (-179)      42.7        28.4          40.2    28.0    34.9    32.8    40
-zcd_block.i_full_ua        23.4        27.1        51.8          29.6    48.5    36.2    37.7    up to 50
+zcd_block.trip_mv          5.03        4.50        1.86          3.25    3.72    3.38    3.51
+zcd_block.delay_ns         41.7        34.8        22.4          31.4    22.4    27.3    25.9    40
+zcd_block.i_full_ua        23.5        27.1        51.2          29.4    48.3    35.9    37.4    up to 50
 =========================  ==========  ==========  ============  ======  ======  ======  ======  ===========
 
-The zcd_block figures in parentheses are not the ZCD's decision. At ss_hot_low the bench measured
-its recovery after FULL, as the list of misses below explains.
+The zcd_block rows do not come from make crossings. They come from a rerun of the corrected bench
+on a later ZCD schematic, which the list of misses below describes.
 
 ZCD against blanking
 --------------------
@@ -216,20 +216,33 @@ No run stopped, crashed or ran out of time. These cases miss a row or do not wor
   the fast corner meets it (0.801 us in CI). At tt_wcs Ton is 1.189 us, so the spread of the
   passives (1.49 to 1) nearly fills the 1.5 to 1 window and moving the centre cannot clear both
   ends.
-- zcd_block at ss_hot_low: the bench takes the first rise of ZC from 50 ns after FULL, and there
-  the ZCD's recovery pulse starts 54 ns after FULL and ends at 91 ns (106 ns on the slow second
-  ramp). The bench's delay (-179 ns) and trip (6.99 mV) are that recovery pulse. A hand run of the
-  same deck gives the real decision at a trip of 5.0 mV and about 51 ns of delay. No row holds this
-  bench, but its figures are void at this crossing. The converter's zcd run at the same crossing
-  shows no recovery pulse at all, so the late recovery most likely comes from the bench's LX edge (a 2 ns step
-  through 1 ohm), which is much steeper than the converter's, where about 115 pF of drain
-  capacitance and the dead time slow the edge.
+- zcd_block at ss_hot_low: in make crossings the bench took the first rise of ZC from 50 ns after
+  FULL, and there the ZCD's recovery pulse started 54 ns after FULL and ended at 91 ns (106 ns on
+  the slow second ramp). The printed delay (-179 ns) and trip (6.99 mV) were that recovery pulse,
+  and a hand run of the same deck gave a trip of 5.0 mV and about 51 ns of delay. The bench now
+  writes ZC, FULL and V(LX)-V(VOUT), and benches/zcd_block.tcl takes as the decision the last rise
+  of ZC in each FULL window that no fall follows before FULL falls. Where there is no such rise, the
+  script prints no trip or delay and exits with an error. We reran the bench at the seven crossings
+  on commit bfd611a (2026-12-22, 19:25 UTC, 26 CPU-seconds, two runs at a time, schematic)::
+
+     signoff sim benches/crossings.toml zcd_block --corner ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs -j 2 --out build/zcdb/cross
+
+  The ZCD schematic of that commit has the finger counts of the drawn core and no wire estimates,
+  unlike the one of f9bbd61. The zcd_block rows above are this rerun. At ss_hot_low the trip is 5.03
+  mV and the delay 41.7 ns. In the run's written vectors every crossing still shows a recovery
+  pulse, rising 22 to 39 ns after FULL and falling 54 to 86 ns after it on the fast ramp (61 to 97
+  ns on the slow ramp), and the bench skipped it at all seven. The converter's zcd run at ss_hot_low
+  (f9bbd61) shows no recovery pulse at all, so the recovery most likely comes from the bench's LX
+  edge (a 2 ns step through 1 ohm), which is much steeper than the converter's, where about 115 pF
+  of drain capacitance and the dead time slow the edge. That converter run was not repeated on the
+  later schematic.
 
 These cases meet every row but exceed a budget of the plan:
 
 - The comparator's delay at 10 mV is 7.7 us at ff_cold_high and 7.0 us at tt_wcs against the
   5 us budget, and longer than the 6 us hold-off. The bias current is lowest there (16 to 17 nA).
-- The ZCD block's delay is 42.7 ns at ff_hot_low and about 51 ns at ss_hot_low against 40 ns.
+- The ZCD block's delay is 41.7 ns at ss_hot_low against 40 ns, and its current in toff is
+  51.2 uA at ff_cold_high against up to 50 uA (both from the rerun).
 - The rectifier is 1.83 ohm and the switch 0.85 ohm at ss_hot_low, against 1 and 0.5 ohm at
   typical with 2.0 V of gate drive.
 

@@ -57,6 +57,14 @@ Zero-crossing comparator
   and slowing the reference gate removed it at slow. ZC still stays high for 73 ns (typical) and
   48 ns (fast) after FULL, from the LX step coupling into the shared gate of the input pair. The
   sequencer's blanking was lengthened from 30 to about 80 ns to cover it.
+- The zcd_block bench read the trip and delay from the first rise of ZC a fixed time after FULL. At
+  ss, 85 C, 1.5 V the recovery pulse began after that time, so the bench printed the recovery (6.99
+  mV and -179 ns) as the decision. The deck now writes its vectors, and benches/zcd_block.tcl takes
+  the last rise of ZC in each FULL window that no fall follows. It prints no figure and exits with
+  an error when there is none. The bench had since moved its wait to 80 ns, which reads the decision
+  at every crossing of the drawn ZCD's schematic only because its recovery pulse now starts within
+  39 ns of FULL. The supply currents moved into the deck's control block, because a .meas card
+  beside it made ngspice run the transient twice in batch mode.
 
 - With mismatch, Ton has a sigma of 9.3 ns at typical. Added to the corner ends (1.197 us slow,
   0.801 us fast) this gives about 1.225 and 0.773 us, outside 0.8 to 1.2 us at both ends.

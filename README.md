@@ -153,8 +153,9 @@ The commands are run from the project's root.
 
 `make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
 that can also be run by hand from the project's root with `ngspice -b benches/NAME.sp`, which reads
-the kit's models through the project's .spiceinit. The converter decks write `eff.dat` or `zcd.dat`,
-and `tclsh benches/eff.tcl` or `tclsh benches/zcd.tcl` in the same folder prints the figures.
+the kit's models through the project's .spiceinit. The converter decks write `eff.dat` or `zcd.dat`
+and the ZCD block bench writes `zcd_block.dat`. `tclsh benches/eff.tcl`, `benches/zcd.tcl` or
+`benches/zcd_block.tcl` in the same folder prints the figures.
 
 The project needs the `signoff` command of this machine, with ngspice 45 and the IHP SG13G2 kit
 under `$PDK_ROOT`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
