@@ -203,3 +203,20 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
 - A zcd sample took 6,649 points and 68 s with a 0.2 us maximum step, against 23,108 points and
   177 s with 50 ns, and the same figures (3.04 against 2.96 % of peak). With chgtol back at 1e-17
   the sample keeps its 50 ns step.
+- We split the loosened options one by one on a 4-pulse copy of eff_10u at the slow corner and
+  VOUT 1.5 V, with the extracted core and KLU (hand runs, 2026-12-22). The tight options took
+  28,564 points and 158 s. reltol 1e-3 alone took 15,902 points, chgtol 1e-15 alone 17,326 and
+  xtrtol 7 alone 17,361, and each ran through. Every pair with reltol 1e-3 stopped between 425 and
+  434 us, at the comparator's first flip or at the one-shot's trip, with "timestep too small" and no
+  trouble node, so the truncation-error estimate and not Newton drove the step to 1.25e-18 s.
+- chgtol 1e-15 with xtrtol 7 ran through in 13,049 points, but its first pulse lasted 3.5 us
+  against 1.77 us and the next came 2.23 ms later against 1.16 ms. With xtrtol 20 or 70 it took
+  under 4,000 points, but the comparator fired every 11 us until VIN fell to 0.487 V, or in pairs.
+  A charge tolerance of 1e-15 C is 0.2 V on the comparator's 5 fF nodes, which carry nA. The fast
+  edges set the number of points and the nA nodes set the accuracy, and ngspice's tolerances are
+  the same for both, so the solver options alone cannot bring a converter run to 3 minutes.
+- ngspice's KLU solver took 29,841 points and 142 s for the same 4-pulse run that its default
+  sparse solver ran in 29,849 points and 165 s. A full eff_10u run at the slow corner with KLU
+  (``signoff sim signoff/bugsip.toml eff_10u --corner slow``, 2026-12-22, extracted core) gave
+  211,965 and 205,410 points against 211,983 in CI, with the same figures (90.05 % and 3.15 mV at
+  VOUT 1.5 V, 89.87 % at 2.0 V), so the fixture now sets it.
