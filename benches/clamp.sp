@@ -36,7 +36,9 @@ XLP lout high vdd vdd sg13_hv_pmos w=4.8u l=0.4u
 XLN lout high 0 0 sg13_hv_nmos w=0.6u l=0.45u
 XCW high 0 cparasitic c=10f
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* cshunt puts 0.1 fF on every node, as in the converter fixture. Without it about one mismatch
+* sample in 30 stopped with "timestep too small" at the bias core's resistor node.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16
 .save v(high) v(vin) v(vref) v(vdd) i(VCLAMP)
 
 .control

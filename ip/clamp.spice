@@ -1,18 +1,19 @@
 .subckt clamp VIN VREF HIGH P BGOOD NB PB PGND VDD VSS
 
 * NMOS PAIR
-* The vcomp topology with the VREF side four times wider, so HIGH trips n*UT*ln(4) above VREF
-* (about 50 mV). The narrow side keeps the vcomp size and the wide side is added area, which
-* keeps the pair's mismatch at or below that of vcomp.
+* The vcomp topology with the VREF side five times wider, so HIGH trips n*UT*ln(5) above VREF
+* (about 51 mV at ss 0 C, 58 mV at typical). A ratio of 4 left the slow corner 43 mV from VREF,
+* inside the band once mismatch was added, and a ratio of 6 would take the first pulse after the
+* bleeder over 60 mA at slow. Pairs and mirrors are sized for a 3-sigma trip spread near 6 mV.
 XTN TAILN NB VSS VSS sg13_hv_nmos w=2.5u l=4u       $ 1.25 units, 25 nA
-XN1 NLEFT VREF TAILN VSS sg13_hv_nmos w=32u l=1.5u   $ 4x XN2 for the offset
-XN2 NRIGHT VIN TAILN VSS sg13_hv_nmos w=8u l=1.5u   $ as vcomp
-XPA NLEFT NLEFT VDD VDD sg13_hv_pmos w=1u l=10u     $ long mirror, small offset share
-XPB FIRST NLEFT VDD VDD sg13_hv_pmos w=1u l=10u     $ matches XPA
-XPC NRIGHT NRIGHT VDD VDD sg13_hv_pmos w=1u l=10u   $ long mirror, small offset share
-XPD NFOLD NRIGHT VDD VDD sg13_hv_pmos w=1u l=10u    $ matches XPC
-XNE NFOLD NFOLD VSS VSS sg13_hv_nmos w=1u l=10u     $ long mirror, small offset share
-XNF FIRST NFOLD VSS VSS sg13_hv_nmos w=1u l=10u     $ matches XNE
+XN1 NLEFT VREF TAILN VSS sg13_hv_nmos w=40u l=4u    $ 5x XN2 for the offset, 160 um2
+XN2 NRIGHT VIN TAILN VSS sg13_hv_nmos w=8u l=4u    $ 32 um2
+XPA NLEFT NLEFT VDD VDD sg13_hv_pmos w=2u l=20u     $ 40 um2, sets most of the spread
+XPB FIRST NLEFT VDD VDD sg13_hv_pmos w=2u l=20u     $ matches XPA
+XPC NRIGHT NRIGHT VDD VDD sg13_hv_pmos w=2u l=20u   $ 40 um2, sets most of the spread
+XPD NFOLD NRIGHT VDD VDD sg13_hv_pmos w=2u l=20u    $ matches XPC
+XNE NFOLD NFOLD VSS VSS sg13_hv_nmos w=2u l=20u     $ 40 um2, sets most of the spread
+XNF FIRST NFOLD VSS VSS sg13_hv_nmos w=2u l=20u     $ matches XNE
 XC1 TAILN VSS cparasitic c=5f                       $ wire estimate
 XC2 NLEFT VSS cparasitic c=10f                      $ wire estimate, wide drain
 XC3 NRIGHT VSS cparasitic c=5f                      $ wire estimate
@@ -20,14 +21,14 @@ XC4 NFOLD VSS cparasitic c=5f                       $ wire estimate
 
 * PMOS PAIR
 XTP TAILP PB VDD VDD sg13_hv_pmos w=2.5u l=10u      $ 1.25 units, 25 nA
-XP1 PLEFT VREF TAILP VDD sg13_hv_pmos w=8u l=1u      $ as vcomp
-XP2 PRIGHT VIN TAILP VDD sg13_hv_pmos w=32u l=1u    $ 4x XP1 for the offset
-XNA PLEFT PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ long mirror, small offset share
-XNB FIRST PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ matches XNA
-XNC PRIGHT PRIGHT VSS VSS sg13_hv_nmos w=1u l=10u   $ long mirror, small offset share
-XND PFOLD PRIGHT VSS VSS sg13_hv_nmos w=1u l=10u    $ matches XNC
-XPE PFOLD PFOLD VDD VDD sg13_hv_pmos w=1u l=10u     $ long mirror, small offset share
-XPF FIRST PFOLD VDD VDD sg13_hv_pmos w=1u l=10u     $ matches XPE
+XP1 PLEFT VREF TAILP VDD sg13_hv_pmos w=8u l=4u     $ 32 um2
+XP2 PRIGHT VIN TAILP VDD sg13_hv_pmos w=40u l=4u    $ 5x XP1 for the offset, 160 um2
+XNA PLEFT PLEFT VSS VSS sg13_hv_nmos w=2u l=20u     $ 40 um2, sets most of the spread
+XNB FIRST PLEFT VSS VSS sg13_hv_nmos w=2u l=20u     $ matches XNA
+XNC PRIGHT PRIGHT VSS VSS sg13_hv_nmos w=2u l=20u   $ 40 um2, sets most of the spread
+XND PFOLD PRIGHT VSS VSS sg13_hv_nmos w=2u l=20u    $ matches XNC
+XPE PFOLD PFOLD VDD VDD sg13_hv_pmos w=2u l=20u     $ 40 um2, sets most of the spread
+XPF FIRST PFOLD VDD VDD sg13_hv_pmos w=2u l=20u     $ matches XPE
 XC5 TAILP VSS cparasitic c=5f                       $ wire estimate
 XC6 PLEFT VSS cparasitic c=5f                       $ wire estimate
 XC7 PRIGHT VSS cparasitic c=10f                     $ wire estimate, wide drain
