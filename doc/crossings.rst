@@ -111,6 +111,9 @@ clamp.i_bleed_ma           12.9        14.6        16.6          14.8    17.4   
 idle.p_ctrl_nw             451         579         446           330     544     401     419     <= 600, typ
 =========================  ==========  ==========  ============  ======  ======  ======  ======  ==========
 
+The clamp figures above are those of the first clamp. The resized clamp was run again at the same
+seven crossings, and its figures are in the design notes (section Input clamp).
+
 The idle bench fired no pulse at any crossing (P stayed below 0.2 uV). The drivers bench left LX
 within 0.001 mV of VIN 1 us after the last pulse everywhere.
 

@@ -150,6 +150,71 @@ Converter
   capacitor and the source gives back 0.19 mV/us, so pulses come about 120 us apart. Ten pulses of
   the short wake case cost 348 CPU-seconds, so the CI case stops when pulse 4 starts (108 s).
 
+Input clamp
+-----------
+
+- The first clamp skewed its pairs 4:1 (NMOS 12 and 48 um2, PMOS 8 and 32 um2, mirrors of
+  10 um2) and met its rows at the three corners, but at slow its trip sat 43.4 mV above VREF 1.1 V.
+  Over 30 mismatch samples at slow the trip spread to 31.9 to 54.1 mV (3 sigma, sigma 3.7 mV), so
+  clamp_band_high_mismatch missed, and VREF 0.4 V reached 40.9 mV. Typical held at 43.3 mV. The
+  mirrors set most of the spread, because at 12.5 nA they and the pairs are near weak inversion
+  and their offsets reach the input almost one to one.
+- The pairs are now skewed 5:1 with 32 and 160 um2 per side, and every mirror is 2u/20u
+  (40 um2). This raised the trip by 7 to 13 mV and cut its sigma to 1.0 to 2.1 mV. A ratio of 6
+  would have pushed the first pulse after the bleeder in wake_short over 60 mA at slow. The tail
+  currents are unchanged, so the idle power did not move.
+- About one sample in 30 stopped with "timestep too small" at the bias core's resistor node,
+  either during the bias start or as the clamp flipped. The clamp bench now sets cshunt to
+  0.1 fF, as the converter fixture does, and none of the 150 sample runs below stopped.
+
+The figures below come from the schematic (``signoff sim``, one ngspice thread per run, two runs at
+a time) on 2026-12-22, with the circuit of commit 1d3a50e. The mismatch ranges are the mean plus
+and minus 3 sigma of 30 samples.
+
+===========================  =====================  =========================  ============
+Figure                       Typical                Slow                       Fast
+===========================  =====================  =========================  ============
+trip_mv_vref04               63.1                   60.7                       73.2
+trip_mv_vref11               60.8                   52.9                       71.2
+s1_margin_mv_vref04          1150                   749                        1543
+s1_margin_mv_vref11          452                    56.8                       845
+trip_mv_vref04, 3 sigma      59.4 to 66.0           55.6 to 65.3               69.9 to 75.9
+trip_mv_vref11, 3 sigma      57.0 to 63.8           46.4 to 58.9               67.8 to 74.0
+s1_margin_mv_vref04, 3 sig.  1147 to 1154           744 to 754                 1540 to 1546
+s1_margin_mv_vref11, 3 sig.  449 to 456             50.8 to 63.3               842 to 848
+===========================  =====================  =========================  ============
+
+The limits are at least 40 mV for the trip and at least 0 for the margin. The runs were::
+
+   signoff sim signoff/bugsip.toml clamp --corner typ,slow,fast -j 2 --out build/clamp/locked
+   signoff sim signoff/bugsip.toml clamp --corner slow --samples 30 -j 2 --out build/clamp/mm_slow
+   signoff sim signoff/bugsip.toml clamp --corner typ --samples 30 -j 2 --out build/clamp/mm_typ
+   signoff sim benches/crossings.toml clamp --corner ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs -j 2 --out build/clamp/cross
+   signoff sim signoff/bugsip.toml idle --corner typ --schematic --out build/clamp/idle
+   signoff sim signoff/bugsip.toml wake_short --corner slow --schematic --out build/clamp/wake
+
+The crossings ran once each, without mismatch:
+
+=========================  ==========  ==========  ============  ======  ======  ======  ======
+Figure                     ss_hot_low  ff_hot_low  ff_cold_high  tt_wcs  tt_bcs  sf      fs
+=========================  ==========  ==========  ============  ======  ======  ======  ======
+trip_mv_vref04             76.3        73.8        56.7          63.0    63.4    63.4    62.8
+trip_mv_vref11             69.3        69.7        54.5          60.9    60.8    60.7    60.8
+s1_margin_mv_vref04        733         736         1559          1150    1150    1150    1150
+s1_margin_mv_vref11        40.3        39.9        862           452     452     452     452
+i_bleed_ma                 12.9        14.6        16.6          14.8    17.4    15.9    16.1
+=========================  ==========  ==========  ============  ======  ======  ======  ======
+
+The hot crossings at VOUT 1.5 V leave the least S1 margin (39.9 mV), and the cold one at
+VOUT 2.5 V the least band margin (14.5 mV). Mismatch was not run at the crossings.
+
+The idle and wake runs used the schematic core, because the extracted netlists were not built for
+them. Before and after the change the idle power at typical was 410.3 and 409.9 nW against
+600 nW, and wake_short at slow settled in 78.0 and 77.4 us with at most 59.35 and 59.64 mA against
+60 mA and no pulse above 5*VOUT/(5 + Ton). The wake peak follows VIN at the first pulse
+(52.7 mA/V at slow), so it has 0.36 mA left, and a clamp sample 3 sigma high would use most of it.
+No converter bench was run with mismatch in the clamp.
+
 Run cost
 --------
 

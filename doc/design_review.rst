@@ -98,12 +98,14 @@ Findings
        peaks at 91 mA, and with VIN above VOUT the rectifier current does not fall, so the timeout
        ends it near 135 mA and the next pulse starts from there.
      - serious
-     - An input clamp (``clamp``), a second VIN comparator whose pairs are skewed 4:1, trips about
-       50 mV above VREF. While it is high no pulse starts, and a bleeder of about 100 ohm of rppd
+     - An input clamp (``clamp``), a second VIN comparator whose pairs are skewed 5:1, trips 53 to
+       73 mV above VREF. While it is high no pulse starts, and a bleeder of about 100 ohm of rppd
        and a 200 um NMOS draws 13 to 18 mA from VIN to PGND. The trip stays below
        5*VOUT/(5 + Ton), the level above which the timeout rather than the ZCD would end a pulse.
      - ``clamp`` holds the trip outside the regulation band and below that level at VREF 0.4 and
-       1.1 V at every corner (43.4 mV at slow, 58.4 mV at fast, margin 66 mV at slow). ``wake_1m``
+       1.1 V at every corner (52.9 mV at slow, 71.2 mV at fast, margin 56.8 mV at slow), and
+       over 30 mismatch samples at typical and slow (46.4 mV and 50.8 mV at slow, 3 sigma,
+       ``signoff sim``, 2026-12-22, schematic). ``wake_1m``
        (``make wake``, 2026-12-22) settles in 340 to 446 us with at most 54.3 mA and no pulse above
        the level at the three corners. ``wake_short`` runs in CI at the slow corner.
    * - S2
@@ -231,5 +233,6 @@ the specification and the changed plan before it was built, and worked concrete 
        slow wake peak was 57.6 mA against 60 mA.
      - minor
      - The skew widens one side (32 against 8 um). The wake peak is a row at every corner.
-     - ``wake_short`` peaks at 59.4 mA at slow, close to its limit. The clamp's trip under
-       mismatch has not been run.
+     - ``wake_short`` peaks at 59.6 mA at slow (schematic core), close to its limit. The trip's
+       3-sigma spread over 30 samples is 46.4 to 58.9 mV at slow, VREF 1.1 V, with 5:1 pairs of
+       32 and 160 um2.

@@ -10,7 +10,7 @@ comparator ends each rectifier phase.
 Between pulses only a 20 nA peaking bias source, the VIN comparator and the input clamp draw
 current. The one-shot and the zero-crossing comparator are switched on for the 1 to 4 us of each
 pulse, so the idle floor of the controller stays near 0.4 uW. The input clamp holds off pulses
-while VIN is about 50 mV above the set point and bleeds VIN down, so no pulse starts where VIN is
+while VIN is about 60 mV above the set point and bleeds VIN down, so no pulse starts where VIN is
 so close to VOUT that the rectifier current would not fall before the 5 us timeout.
 
 ```
@@ -30,7 +30,7 @@ so close to VOUT that the rectifier current would not fall before the 5 us timeo
 |---|---|---|
 | bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
 | vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
-| clamp | ip/clamp.spice | Second VIN comparator skewed about 50 mV above VREF, with a current-limited bleeder from VIN to PGND |
+| clamp | ip/clamp.spice | Second VIN comparator skewed 53 to 73 mV above VREF, with a current-limited bleeder from VIN to PGND |
 | oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor and a MIM capacitor, biased only while timing |
 | seq | ip/seq.spice | Level trigger with 6 us hold-off, pulse latch, 80 ns ZCD blanking, 5 us rectifier timeout, bias-good reset |
 | drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
@@ -94,9 +94,15 @@ Rows of the project's own configuration:
 | lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
 | vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 11.3 mV | 3.1 / 11.5 mV | 4.9 / 8.7 mV | extracted core | met |
 | vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses |
-| clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 52.6 / 50.2 mV | 51.4 / 43.4 mV | 60.2 / 58.4 mV | schematic | met |
-| clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1160 / 463 mV | 758 / 66 mV | 1556 / 858 mV | schematic | met |
+| clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 63.1 / 60.8 mV | 60.7 / 52.9 mV | 73.2 / 71.2 mV | schematic | met |
+| clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1150 / 452 mV | 749 / 56.8 mV | 1543 / 845 mV | schematic | met |
+| clamp trip, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 40 mV | 59.4 / 57.0 mV | 55.6 / 46.4 mV | 69.9 / 67.8 mV | schematic | met |
+| clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1147 / 449 mV | 744 / 50.8 mV | 1540 / 842 mV | schematic | met |
 | wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77 us / 59.4 mA / 0 | | extracted core | met |
+
+The clamp rows come from `signoff sim` runs of the clamp bench on commit 1d3a50e (2026-12-22,
+schematic), after the clamp was resized, and not from the CI run above. The design notes give the
+runs.
 
 The core's own configuration (signoff/core.toml, kind analog) ends in SIGNOFF PASS in the same CI
 run: DRC and LVS clean on power, drivers and zcd, the dead times and LX damping on the extracted
