@@ -33,9 +33,11 @@ XMDRN drive enb VSS VSS sg13_hv_nmos w=2u l=0.45u ; discharges the divider
 * Half of the timing capacitance is a gate-oxide varicap, so only half follows the MIM corner.
 * Gate oxide and the MIM dielectric are separate films, which the kit's statistical model also
 * varies independently. The varicap's well is on VSS, so it stays in accumulation over the ramp.
-XRT drive ramp VSS rppd w=1u l=551u ; 143 kohm, R*C*ln(4) near 1 us
+* The varicap is kept well inside the kit's 9.8 um width limit, because at 9.74 um two of 30
+* mismatch samples at typical found no operating point.
+XRT drive ramp VSS rppd w=1u l=540u ; 140 kohm, R*C*ln(4) near 1 us
 XCT ramp VSS cap_cmim w=40.8u l=40.8u ; 2.5 pF, half the timing capacitance
-XCV ramp VSS ramp VSS sg13_hv_svaricap w=9.74u l=0.8u Nx=4 Ny=8 ; 2.4 pF at 1 V, 2.5 pF at 2 V
+XCV ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=9 ; 2.5 pF at 1 V, 2.6 pF at 2 V
 XMRST ramp enb VSS VSS sg13_hv_nmos w=2u l=0.45u ; empties 5 pF in under 100 ns
 
 * TRIP LEVEL
