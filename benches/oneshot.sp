@@ -24,7 +24,9 @@ XLDP loadn done vaux vaux sg13_hv_pmos w=2u l=0.4u
 XLDN loadn done 0 0 sg13_hv_nmos w=1u l=0.45u
 XCLD done 0 cparasitic c=15f
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* The varicap's internal bulk nodes float at DC, and without rshunt about one mismatch sample
+* in 30 found no operating point. 1e15 ohm draws 2 fA a node, far below the idle figure.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e15
 .tran 1n 14u 0 2n
 .save v(start) v(done) i(VDUT)
 
