@@ -24,9 +24,10 @@ XLDP loadn done vaux vaux sg13_hv_pmos w=2u l=0.4u
 XLDN loadn done 0 0 sg13_hv_nmos w=1u l=0.45u
 XCLD done 0 cparasitic c=15f
 
-* The varicap's internal bulk nodes float at DC, and without rshunt about one mismatch sample
-* in 30 found no operating point. 1e15 ohm draws 2 fA a node, far below the idle figure.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e15
+* The kit's varicap leaves internal nodes without a DC path, and without rshunt, or with 1e15
+* ohm, one or two mismatch samples in 30 found no operating point. 1e13 ohm draws 0.2 pA a
+* node, far below the idle figure.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13
 .tran 1n 14u 0 2n
 .save v(start) v(done) i(VDUT)
 
