@@ -97,7 +97,7 @@ Figure                     ss_hot_low  ff_hot_low  ff_cold_high  tt_wcs  tt_bcs 
 =========================  ==========  ==========  ============  ======  ======  ======  ======  ==========
 startup.t_start_us         72.8        59.9        52.5          62.6    66.5    66.5    63.0    <= 1000
 startup.i_bias_na          28.0        27.7        16.9          15.9    26.9    20.0    19.9    no row
-oneshot.ton_us             1.004       1.000       0.974         1.189   0.797   0.985   0.982   0.8 to 1.2
+oneshot.ton_us             0.979       1.007       1.004         1.142   0.843   0.980   0.995   0.8 to 1.2
 oneshot.i_idle_na          0.17        0.46        0.11          0.12    0.11    0.12    0.30    no row
 drivers.dead_on_ns         6.85        4.41        2.80          4.46    3.52    4.10    3.82    2 to 10
 drivers.dead_off_ns        8.93        6.51        2.93          4.93    3.93    4.34    4.49    2 to 10
@@ -211,11 +211,14 @@ Misses and stopped runs
 
 No run stopped, crashed or ran out of time. These cases miss a row or do not work:
 
-- oneshot at tt_bcs: Ton is 0.797 us against the ton row's 0.8 us. The bcs rppd and MIM alone
-  put R·C near 0.82 of typical, and at 27 C the rppd is about 1 % below its value at 85 C, where
-  the fast corner meets it (0.801 us in CI). At tt_wcs Ton is 1.189 us, so the spread of the
-  passives (1.49 to 1) nearly fills the 1.5 to 1 window and moving the centre cannot clear both
-  ends.
+- oneshot at tt_bcs: in the run above Ton was 0.797 us against the ton row's 0.8 us, because the
+  bcs rppd and MIM alone put R·C near 0.82 of typical and the passives' spread (1.49 to 1) nearly
+  fills the 1.5 to 1 window. Half of the timing capacitance is now a varicap, which does not follow
+  the MIM corner, and the case is met. The oneshot.ton_us line of the table comes from a rerun of
+  the oneshot bench alone at commit 4e0487c (2026-12-22, 19:55 UTC, schematic), with
+  ``signoff sim benches/crossings.toml oneshot --corner
+  ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs -j 2``. The one-shot's idle current in
+  the table is still that of the run above.
 - zcd_block at ss_hot_low: the bench takes the first rise of ZC from 50 ns after FULL, and there
   the ZCD's recovery pulse starts 54 ns after FULL and ends at 91 ns (106 ns on the slow second
   ramp). The bench's delay (-179 ns) and trip (6.99 mV) are that recovery pulse. A hand run of the

@@ -43,6 +43,37 @@ One-shot
   ramp crossed the trip level, and the slow corner reached 1.24 us. We doubled the tail current and
   shortened the timing resistor by 3 %. The margin to 0.8 and 1.2 us is now small at both ends,
   because the rppd and MIM corners alone span 0.82 to 1.20 of typical.
+- Ton was 0.797 us at the tt_bcs crossing, and the ton_mismatch row missed at slow with a
+  3-sigma top of 1.239 us over 30 samples (``signoff sim signoff/bugsip.toml oneshot --corner
+  typ,slow,fast -j 2`` at a9fa177, 2026-12-22, schematic). The rppd and MIM corners are 10 % each
+  and move together, so R·C spans 0.81 to 1.21 of typical against the row's 1.5 to 1, and moving
+  the centre cannot clear both ends.
+- Half of the timing capacitance is now an sg13_hv_svaricap (2.5 pF at 1 V) with its gates on the
+  ramp and its well on VSS, so it stays in accumulation, beside 2.5 pF of MIM. Gate oxide and the
+  MIM dielectric are separate films, and the kit's statistical model varies them independently as
+  well. R·C then spans 0.9 × 0.95 to 1.1 × 1.05 of typical (1.35 to 1). The timing resistor went
+  from 532 to 540 um to bring typical back near 1 us.
+- A varicap 9.74 um wide, close to the kit's 9.8 um limit, left 2 of 30 typical mismatch samples
+  without an operating point. At 8 um it still left one, because the varicap's internal nodes have
+  no DC path. The bench now sets rshunt to 1e13 ohm, which leaves Ton unchanged in a typical run and
+  lets all 90 samples run.
+
+The figures below come from the schematic at 4e0487c (2026-12-22), from
+``signoff sim signoff/bugsip.toml oneshot --corner typ,slow,fast -j 2`` and
+``signoff sim benches/crossings.toml oneshot --corner ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs -j 2``.
+Mismatch is the mean plus and minus 3 sigma of 30 samples at the corner's own VOUT.
+
+========  ==========  ==========  =================
+Corner    VOUT 1.5 V  VOUT 2.5 V  Mismatch, 3 sigma
+========  ==========  ==========  =================
+typical   0.988 us    0.989 us    0.960 to 1.017 us
+slow      1.127 us    1.125 us    1.085 to 1.171 us
+fast      0.859 us    0.865 us    0.845 to 0.885 us
+========  ==========  ==========  =================
+
+At the crossings Ton is 0.843 us (tt_bcs) to 1.142 us (tt_wcs). The one-shot draws 0.11 to 0.55 nA
+between pulses at the three corners. The converter benches, which also hold the one-shot, have not
+been rerun with the varicap.
 
 Zero-crossing comparator
 ------------------------
