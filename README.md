@@ -31,7 +31,7 @@ so close to VOUT that the rectifier current would not fall before the 5 us timeo
 | bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
 | vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
 | clamp | ip/clamp.spice | Second VIN comparator skewed 53 to 73 mV above VREF, with a current-limited bleeder from VIN to PGND |
-| oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor and a MIM capacitor, biased only while timing |
+| oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor into a MIM capacitor and a gate-oxide varicap in parallel, biased only while timing |
 | seq | ip/seq.spice | Level trigger with 6 us hold-off, pulse latch, 80 ns ZCD blanking, 5 us rectifier timeout, bias-good reset |
 | drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
 | power | ip/power.spice | NMOS switch, PMOS rectifier and LX-to-VIN damping switch |
