@@ -31,7 +31,10 @@ Bias and comparator
   with the longer delay.
 - The offset bench stopped with "timestep too small" at the bias core's resistor node in about one
   sample in ten as the comparator flipped on a slow ramp. Trapezoidal integration brought this to
-  6 of 90, and tighter abstol or vntol only moved the failures to other samples.
+  6 of 90, and tighter abstol or vntol only moved the failures to other samples. The 0.1 fF
+  cshunt that cured the same stop in the clamp bench made it 11 of 90 with trapezoidal
+  integration (``signoff sim signoff/bugsip.toml vcomp_offset --corner typ``, 2026-12-22,
+  schematic), so the bench keeps its options.
 
 One-shot
 --------
