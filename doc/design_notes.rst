@@ -75,8 +75,8 @@ fast      0.859 us    0.865 us    0.845 to 0.885 us
 ========  ==========  ==========  =================
 
 At the crossings Ton is 0.843 us (tt_bcs) to 1.142 us (tt_wcs). The one-shot draws 0.11 to 0.55 nA
-between pulses at the three corners. The converter benches, which also hold the one-shot, have not
-been rerun with the varicap.
+between pulses at the three corners. The converter benches, which also hold the one-shot, ran with the
+varicap in CI at e03a482 (2026-12-22, extracted core) and met their rows with no stopped run.
 
 Zero-crossing comparator
 ------------------------
@@ -318,4 +318,6 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
   sparse solver ran in 29,849 points and 165 s. A full eff_10u run at the slow corner with KLU
   (``signoff sim signoff/bugsip.toml eff_10u --corner slow``, 2026-12-22, extracted core) gave
   211,965 and 205,410 points against 211,983 in CI, with the same figures (90.05 % and 3.15 mV at
-  VOUT 1.5 V, 89.87 % at 2.0 V), so the fixture now sets it.
+  VOUT 1.5 V, 89.87 % at 2.0 V), so the fixture now sets it. In CI at e03a482 (2026-12-22) a
+  converter run then took 159,287 to 206,646 points and 885 to 1,143 s, against 158,583 to
+  211,983 points and 19 to 27 minutes at 8c4dba5, and make test 369 CPU-minutes against 459.

@@ -39,9 +39,9 @@ Findings
        impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
      - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
        turns off) are met at every corner in CI. Each converter run prints ``points_per_pulse`` and
-       its transient time. In CI (2026-12-22, extracted core) a converter run took 19 to 27
-       minutes of CPU against 3, and the transient analyses of ``make test`` 459 CPU-minutes
-       against 120, which the pending list records with the attempts of the design notes.
+       its transient time. In CI at e03a482 (2026-12-22, extracted core) a converter run took
+       885 to 1,143 s of CPU against 3 minutes, and ``make test`` 369 CPU-minutes against 120,
+       which the pending list records with the attempts of the design notes.
    * - R3
      - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
        0.3 to 0.65 A. A missed ZCD lets the current reverse.
@@ -52,7 +52,7 @@ Findings
        production reject.
      - ``wake_10u`` and ``wake_1m`` start every latch wrong by ``.ic`` and hold the inductor
        current to 60 mA at the three corners (at most 54.3 mA, ``make wake``, 2026-12-22).
-       ``wake_short`` does the same in CI at the slow corner (59.4 mA).
+       ``wake_short`` does the same in CI at the slow corner (56.3 mA at e03a482).
    * - R4
      - A window of 1024 TCK cycles holds about 7 pulses, so one count is 15 %. An early ZCD trip
        barely changes the charge per pulse.
@@ -210,7 +210,7 @@ the specification and the changed plan before it was built, and worked concrete 
      - serious
      - The short case uses the 1 mW source at the slow corner, VREF 1.1 V, VOUT 1.5 V, with VIN
        started at 1.25 V, above the clamp and above 5*VOUT/(5 + Ton), and every latch wrong.
-     - ``wake_short`` in CI: settle 78 us, 59.4 mA against 60 mA, no pulse above the level.
+     - ``wake_short`` in CI: settle 77 us, 56.3 mA against 60 mA at e03a482, no pulse above the level.
    * - C3
      - The first short case would overrun its CPU time.
      - serious
@@ -233,6 +233,7 @@ the specification and the changed plan before it was built, and worked concrete 
        slow wake peak was 57.6 mA against 60 mA.
      - minor
      - The skew widens one side (32 against 8 um). The wake peak is a row at every corner.
-     - ``wake_short`` peaks at 59.6 mA at slow (schematic core), close to its limit. The trip's
+     - ``wake_short`` peaks at 56.3 mA at slow in CI at e03a482 (extracted core), with the
+       shorter slow Ton of the one-shot's varicap (59.6 mA before it, schematic core). The trip's
        3-sigma spread over 30 samples is 46.4 to 58.9 mV at slow, VREF 1.1 V, with 5:1 pairs of
        32 and 160 um2.

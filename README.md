@@ -59,8 +59,8 @@ macro in this version.
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit 8c4dba5 (2026-12-22, `.ci/run`,
-73 minutes on 8 cores). The converter benches simulate the extracted core (power stage, drivers and
+The figures come from `signoff run` in CI on a clean clone of commit e03a482 (2026-12-22, `.ci/run`,
+55 minutes on 8 cores). The converter benches simulate the extracted core (power stage, drivers and
 ZCD, from Magic with parallel fingers merged) together with the other blocks as schematic, which
 signoff lists as "on the schematic" because not every block is drawn. The dead-time rows run the
 extracted drivers into the extracted power stage alone. Every other row is schematic. No figure
@@ -70,16 +70,16 @@ VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| eff_10u, efficiency at 10 uW | at least 55 % | 87.6 % | 89.9 % | 79.9 % | extracted core | met |
-| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.4 % | 95.2 % | extracted core | met |
-| eff_10u_stretch | at least 70 %, typical | 87.6 % | | | extracted core | met |
+| eff_10u, efficiency at 10 uW | at least 55 % | 87.7 % | 89.8 % | 80.5 % | extracted core | met |
+| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.6 % | 95.2 % | extracted core | met |
+| eff_10u_stretch | at least 70 %, typical | 87.7 % | | | extracted core | met |
 | p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
-| vin_reg_10u, VIN from the set point | at most 40 mV | 4.8 mV | 3.1 mV | 4.9 mV | extracted core | met |
-| vin_reg_1m | at most 40 mV | 11.3 mV | 11.5 mV | 8.7 mV | extracted core | met |
-| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -14.6 to +13.9 % | | | extracted core | met, with 0.4 points to spare |
+| vin_reg_10u, VIN from the set point | at most 40 mV | 4.9 mV | 2.6 mV | 5.8 mV | extracted core | met |
+| vin_reg_1m | at most 40 mV | 11.5 mV | 9.7 mV | 11.1 mV | extracted core | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -11.7 to +10.8 % | | | extracted core | met |
 | bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | schematic | met |
 | function_typ, net power out at 8 uW in | at least 4.4 uW | 6.8 uW | | | extracted core | met |
-| function, net power out at 100 uW in | at least 55 uW | 93.8 uW | 92.6 uW | 86.2 uW | extracted core | met |
+| function, net power out at 100 uW in | at least 55 uW | 93.8 uW | 92.8 uW | 86.6 uW | extracted core | met |
 | model_agreement | at most 3 points | | | | | model not built |
 | testmode, logic_bench, logic_reset, flow rows | | | | | | test logic not built |
 
@@ -87,26 +87,27 @@ Rows of the project's own configuration:
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.979 to 0.992 us | 1.180 to 1.197 us | 0.801 to 0.811 us | schematic | met |
-| ton_mismatch, 30 samples, 3 sigma | 0.8 to 1.2 us | 0.953 to 1.009 us | | | schematic | met |
+| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.988 to 0.989 us | 1.125 to 1.127 us | 0.859 to 0.865 us | schematic | met |
+| ton_mismatch, 30 samples, 3 sigma | 0.8 to 1.2 us | 0.960 to 1.017 us | | | schematic | met |
 | dead_time_on / dead_time_off | 2 to 10 ns | 4.80 / 4.87 ns | 8.58 / 9.08 ns | 3.51 / 3.19 ns | extracted | met |
 | dead time mismatch, 30 samples, 3 sigma (on / off) | 2 to 10 ns | 4.70 to 4.92 / 4.74 to 4.99 ns | | | extracted | met |
 | lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
-| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 11.3 mV | 3.1 / 11.5 mV | 4.9 / 8.7 mV | extracted core | met |
+| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.9 / 11.5 mV | 2.6 / 9.7 mV | 5.8 / 11.1 mV | extracted core | met |
 | vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses |
 | clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 63.1 / 60.8 mV | 60.7 / 52.9 mV | 73.2 / 71.2 mV | schematic | met |
 | clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1150 / 452 mV | 749 / 56.8 mV | 1543 / 845 mV | schematic | met |
 | clamp trip, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 40 mV | 59.4 / 57.0 mV | 55.6 / 46.4 mV | 69.9 / 67.8 mV | schematic | met |
 | clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1147 / 449 mV | 744 / 50.8 mV | 1540 / 842 mV | schematic | met |
-| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77 us / 59.4 mA / 0 | | extracted core | met |
+| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77 us / 56.3 mA / 0 | | extracted core | met |
 
-The clamp rows come from `signoff sim` runs of the clamp bench on commit 1d3a50e (2026-12-22,
-schematic), after the clamp was resized, and not from the CI run above. The design notes give the
-runs.
+The clamp's nominal rows and its mismatch rows at typical come from the CI run above. The
+mismatch figures at slow and fast come from `signoff sim` runs of the clamp bench on commit 1d3a50e
+(2026-12-22, schematic), because CI samples mismatch at the typical corner only. The design notes
+give the runs.
 
 The core's own configuration (signoff/core.toml, kind analog) ends in SIGNOFF PASS in the same CI
 run: DRC and LVS clean on power, drivers and zcd, the dead times and LX damping on the extracted
-drivers and power stage, zcd_turn_off on the extracted ZCD (0.45 mV typical, -1.70 mV slow, 0.96 mV
+drivers and power stage, zcd_turn_off on the extracted ZCD (0.44 mV typical, -1.80 mV slow, 0.96 mV
 fast against -3.4 to +5.7 mV), and the layout fault (tests/faults/zcd_dummies_on_y.patch) caught by
 zcd_turn_off at slow. The one-shot's planted fault (tests/faults/oneshot_rhigh.patch) makes the ton
 row fail, and the faults check passes on it.
@@ -116,9 +117,13 @@ wake_10u settles in 326 to 413 us with at most 28.4 mA, wake_1m in 339 to 446 us
 54.3 mA and no pulse above 5*VOUT/(5 + Ton). The crossings of the corner ranges are in
 doc/crossings.rst.
 
-A converter run takes 158,583 to 211,983 time points and 19 to 27 minutes of CPU in this CI run,
-against the 3 minutes it should take, and the transient analyses of `make test` took 459
-CPU-minutes against 120. signoff/pending lists this and everything else that is still open.
+A converter run takes 159,287 to 206,646 time points and 885 to 1,143 s of CPU in this CI run,
+against the 3 minutes it should take, and a zcd sample up to 156 s against 30 s. The transient
+analyses took 348 CPU-minutes, and `make test` 369 CPU-minutes against 120 (459 in the CI run of
+8c4dba5, before the converter runs used ngspice's KLU solver).
+signoff runs eff_10u and eff_1m twice at typical, once for the rows at the corner's own VOUT and
+once for the rows at 2.0 V, which is the same supply, and the two repeated runs cost 34
+CPU-minutes. signoff/pending lists this and everything else that is still open.
 
 ## Views
 
