@@ -321,3 +321,10 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
   VOUT 1.5 V, 89.87 % at 2.0 V), so the fixture now sets it. In CI at e03a482 (2026-12-22) a
   converter run then took 159,287 to 206,646 points and 885 to 1,143 s, against 158,583 to
   211,983 points and 19 to 27 minutes at 8c4dba5, and make test 369 CPU-minutes against 459.
+- reltol 1e-3 alone in the fixture, on e03a482 with the one-shot's varicap (``signoff sim
+  signoff/bugsip.toml eff_10u`` and ``eff_1m`` at typ, slow and fast, 2026-12-22, extracted
+  core), gave the CI figures to within 0.01 point and 0.01 mV (eff_10u 87.71, 89.81 and 80.45 %,
+  eff_1m 94.56 and 95.17 % at slow and fast, vin_reg_1m 9.66 and 11.07 mV) in 73,905 to 109,066
+  points and 406 to 591 s, about half of CI's. eff_1m at typical stopped 3.7 us into the uic start
+  with "timestep too small" at the substrate diode of the one-shot's varicap, so the fixture keeps
+  reltol 1e-4 until that start is made robust.
