@@ -10,6 +10,7 @@ ZCD: static trip, delay on the 10 uW ramp and supply currents
 * gives the static trip.
 .param rate=6.8e4 vstart=0.0227
 .param tfull1=1.5u tfull2=10u rateslow=250 vslow=0.007
+.csparam tfull1={tfull1} tfull2={tfull2}
 
 * SUPPLIES
 VDDS vdds 0 {vdd}
@@ -59,17 +60,23 @@ save v(vdiff) v(zc) v(full) v(vout) i(VDDS) i(VOUTS) i(VLX)
 run
 
 * SUPPLY CURRENTS
-* The windows are set by tfull1 and tfull2 and must move with them. A .meas card beside this
-* block would make ngspice run the transient twice in batch mode.
-meas tran ifd avg i(VDDS) from=1.65u to=1.8u
-meas tran ifo avg i(VOUTS) from=1.65u to=1.8u
-meas tran ifl avg i(VLX) from=1.65u to=1.8u
-meas tran ild avg i(VDDS) from=1.1u to=1.45u
-meas tran ilo avg i(VOUTS) from=1.1u to=1.45u
-meas tran ill avg i(VLX) from=1.1u to=1.45u
-meas tran iod avg i(VDDS) from=5u to=8u
-meas tran ioo avg i(VOUTS) from=5u to=8u
-meas tran iol avg i(VLX) from=5u to=8u
+* The windows follow tfull1 and tfull2 through .csparam. A .meas card beside this block would make
+* ngspice run the transient twice in batch mode.
+let full_from = tfull1 + 150n
+let full_to = tfull1 + 300n
+let light_from = tfull1 - 400n
+let light_to = tfull1 - 50n
+let off_from = tfull2 - 5u
+let off_to = tfull2 - 2u
+meas tran ifd avg i(VDDS) from=$&full_from to=$&full_to
+meas tran ifo avg i(VOUTS) from=$&full_from to=$&full_to
+meas tran ifl avg i(VLX) from=$&full_from to=$&full_to
+meas tran ild avg i(VDDS) from=$&light_from to=$&light_to
+meas tran ilo avg i(VOUTS) from=$&light_from to=$&light_to
+meas tran ill avg i(VLX) from=$&light_from to=$&light_to
+meas tran iod avg i(VDDS) from=$&off_from to=$&off_to
+meas tran ioo avg i(VOUTS) from=$&off_from to=$&off_to
+meas tran iol avg i(VLX) from=$&off_from to=$&off_to
 let i_full_ua = -(ifd + ifo + ifl) * 1e6
 let i_light_ua = -(ild + ilo + ill) * 1e6
 let i_off_na = -(iod + ioo + iol) * 1e9
