@@ -203,7 +203,8 @@ Input clamp
   and their offsets reach the input almost one to one.
 - The pairs are now skewed 5:1 with 32 and 160 um2 per side, and every mirror is 2u/20u
   (40 um2). This raised the trip by 7 to 13 mV and cut its sigma to 1.0 to 2.1 mV. A ratio of 6
-  would have pushed the first pulse after the bleeder in wake_short over 60 mA at slow. The tail
+  would have pushed the first pulse after the bleeder in wake_short over 60 mA at slow with the
+  one-shot of that commit (Ton near 1.2 us at slow). The tail
   currents are unchanged, so the idle power did not move.
 - About one sample in 30 stopped with "timestep too small" at the bias core's resistor node,
   either during the bias start or as the clamp flipped. The clamp bench now sets cshunt to
