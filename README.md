@@ -60,7 +60,8 @@ macro in this version.
 ## Results
 
 The figures come from `signoff run` in CI on a clean clone of commit e03a482 (2026-12-22, `.ci/run`,
-55 minutes on 8 cores). The converter benches simulate the extracted core (power stage, drivers and
+55 minutes on 8 cores). A second CI run on a clean clone of 2d65bda (2026-12-22, 55 minutes,
+372 CPU-minutes) gave every figure of both configurations to the printed digit. The converter benches simulate the extracted core (power stage, drivers and
 ZCD, from Magic with parallel fingers merged) together with the other blocks as schematic, which
 signoff lists as "on the schematic" because not every block is drawn. The dead-time rows run the
 extracted drivers into the extracted power stage alone. Every other row is schematic. No figure
