@@ -71,8 +71,8 @@ VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| eff_10u, efficiency at 10 uW | at least 55 % | 87.7 % | 89.8 % | 80.5 % | extracted core | met |
-| eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.6 % | 95.2 % | extracted core | met |
+| eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 87.7 % | 89.8 % | 80.5 % | extracted core | met |
+| eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.6 % | 95.2 % | extracted core | met |
 | eff_10u_stretch | at least 70 %, typical | 87.7 % | | | extracted core | met |
 | p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
 | vin_reg_10u, VIN from the set point | at most 40 mV | 4.9 mV | 2.6 mV | 5.8 mV | extracted core | met |
@@ -122,9 +122,9 @@ A converter run takes 159,287 to 206,646 time points and 885 to 1,143 s of CPU i
 against the 3 minutes it should take, and a zcd sample up to 156 s against 30 s. The transient
 analyses took 348 CPU-minutes, and `make test` 369 CPU-minutes against 120 (459 in the CI run of
 8c4dba5, before the converter runs used ngspice's KLU solver).
-signoff runs eff_10u and eff_1m twice at typical, once for the rows at the corner's own VOUT and
-once for the rows at 2.0 V, which is the same supply, and the two repeated runs cost 34
-CPU-minutes. signoff/pending lists this and everything else that is still open.
+The efficiency rows are split by corner: eff_10u_typ and eff_1m_typ hold the typical corner at its own VOUT
+of 2.0 V, and eff_10u and eff_1m the slow and fast corners at VOUT 2.0 V, so signoff runs each efficiency
+bench once at typical. signoff/pending lists everything else that is still open.
 
 ## Views
 
