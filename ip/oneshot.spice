@@ -34,10 +34,19 @@ XMDRN drive enb VSS VSS sg13_hv_nmos w=2u l=0.45u ; discharges the divider
 * Gate oxide and the MIM dielectric are separate films, which the kit's statistical model also
 * varies independently. The varicap's well is on VSS, so it stays in accumulation over the ramp.
 * The varicap is kept well inside the kit's 9.8 um width limit, because at 9.74 um two of 30
-* mismatch samples at typical found no operating point.
+* mismatch samples at typical found no operating point. It is split into nine cells of Ny=1,
+* because the kit's model holds only up to Ny=1 and gets the well resistance wrong above it.
 XRT drive ramp VSS rppd w=1u l=540u ; 140 kohm, R*C*ln(4) near 1 us
 XCT ramp VSS cap_cmim w=40.8u l=40.8u ; 2.5 pF, half the timing capacitance
-XCV ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=9 ; 2.5 pF at 1 V, 2.6 pF at 2 V
+XCV1 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV2 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV3 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV4 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV5 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV6 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV7 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV8 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
+XCV9 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
 XMRST ramp enb VSS VSS sg13_hv_nmos w=2u l=0.45u ; empties 5 pF in under 100 ns
 
 * TRIP LEVEL
