@@ -4,9 +4,10 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(pulse_stop)
-stop when v(pulse_stop) > 0.5
-run
+save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref)
+.endc
+.include benches/pulse_stop.spice
+.control
 let vin = v(vin_c)
 let isrc = -i(vsrc)
 let cin = 0 * time + 4.7e-6

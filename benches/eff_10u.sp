@@ -9,6 +9,7 @@ Bugsip efficiency at 10 uW in, set point 0.5 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 40m 0 1u uic
+.param tstop=40m
+.tran 1n {tstop} 0 1u uic
 .include benches/converter_run.spice
 .end

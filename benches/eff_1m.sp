@@ -9,6 +9,7 @@ Bugsip efficiency at 1 mW in, set point 1.0 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 3m 0 0.2u uic
+.param tstop=3m
+.tran 1n {tstop} 0 0.2u uic
 .include benches/converter_run.spice
 .end

@@ -9,6 +9,7 @@ Bugsip at the low end of the set-point range, 8 uW in, set point 0.4 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 40m 0 1u uic
+.param tstop=40m
+.tran 1n {tstop} 0 1u uic
 .include benches/eff_zcd_run.spice
 .end

@@ -9,6 +9,7 @@ Bugsip at the high end of the set-point range, 1 mW in, set point 1.1 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 3m 0 0.2u uic
+.param tstop=3m
+.tran 1n {tstop} 0 0.2u uic
 .include benches/eff_zcd_run.spice
 .end

@@ -13,11 +13,11 @@ Cin vin_c 0 4.7u
 * SOLVER
 * The bias and comparators carry nA, so abstol and chgtol stay tight. cshunt puts 0.1 fF from every
 * circuit node to ground, because without it runs stopped at comparator flips with "timestep too
-* small" that no smaller step recovered. The pulse counter below cuts trtol to 1 for the whole
-* circuit. Setting it back to 7 with xtrtol halved the points a pulse, but a CI run then stopped
-* eff_10u at the slow corner at a comparator flip, so the counter's trtol stays.
+* small" that no smaller step recovered. trtol is 3. Its default of 7 took about half the points of
+* trtol 1 with the same figures, but stopped 2 of 44 runs in the uic start or as the VIN
+* comparator fell after a pulse, and reltol 1e-3 or a longer maximum step stopped short runs.
 * KLU solves the same points as the default sparse solver in about 14 % less CPU.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16 klu
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16 klu trtol=3
 
 * INDUCTOR
 * The energy drawn from the input node is the source's energy less what the input capacitor
@@ -51,17 +51,14 @@ Rtest test 0 10k
 Rtck tck 0 10k
 Rtdo tdo 0 1meg
 
-* PULSE COUNTER
-* A bench counter stops a run when pulse number stop_pulse starts, so no run simulates more pulses
-* than its figures use.
+* PULSE STOP
+* benches/pulse_stop.spice ends a run when pulse number stop_pulse starts, so no run simulates more
+* pulses than its figures use. A deck sets tstop, and stop_pulse 0 runs it to tstop.
 .param stop_pulse=26
-Astop_adc [xdut.p] [pulse_digital] stop_adc
-.model stop_adc adc_bridge(in_low={0.3 * vdd} in_high={0.6 * vdd})
-Astop_count pulse_digital stop_digital stop_divider
-.model stop_divider d_fdiv(div_factor={stop_pulse + 1} high_cycles=1 i_count=2)
-Astop_dac [stop_digital] [pulse_stop] stop_dac
-.model stop_dac dac_bridge(out_low=0 out_high=1)
-Rstop pulse_stop 0 1meg
+.csparam stop_pulse={stop_pulse}
+.csparam run_end={tstop}
+.csparam pulse_high={0.6 * vdd}
+.csparam pulse_low={0.3 * vdd}
 
 * DEVICE UNDER TEST
 Xdut vout vss pgnd lx vin_c vref vddt test tck tdo bugsip

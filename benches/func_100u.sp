@@ -9,6 +9,7 @@ Bugsip output power at 100 uW in, set point 0.7 V
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-.tran 1n 10m 0 0.5u uic
+.param tstop=10m
+.tran 1n {tstop} 0 0.5u uic
 .include benches/converter_run.spice
 .end

@@ -9,18 +9,17 @@ Bugsip at 1 mW in with the set point at 0.5 V, with the input clamp's duty and b
 .include ip/bugsip.spice
 .include benches/fixture.spice
 
-* xtrtol gives this run trtol 7 again, which about halves its points. The wake runs ran through
-* with it at every corner.
-.option xtrtol=7
-.tran 1n 3m 0 0.2u uic
+.param tstop=3m
+.tran 1n {tstop} 0 0.2u uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(pulse_stop) v(xdut.high)
+save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(xdut.high)
 + v(xdut.xclamp.drain)
-stop when v(pulse_stop) > 0.5
-run
+.endc
+.include benches/pulse_stop.spice
+.control
 let vin = v(vin_c)
 let isrc = -i(vsrc)
 let cin = 0 * time + 4.7e-6

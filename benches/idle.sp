@@ -11,7 +11,8 @@ Bugsip controller power with no pulses
 
 * Power is taken from a transient, because a failed operating point would pass unseen.
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
-.tran 1n 2m 0 10u uic
+.param tstop=2m
+.tran 1n {tstop} 0 10u uic
 .control
 save v(vout_src) i(vout) v(xdut.p)
 run

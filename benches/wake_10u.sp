@@ -11,7 +11,7 @@ Bugsip wake-up from the open-circuit voltage of the 10 uW source
 
 * VOUT ramps in 100 us from the source's open-circuit voltage, or from its own level if that is lower
 .param vout_start={min(vsrc, vdd)} vout_ramp=100u
-.param stop_pulse=100000
+.param stop_pulse=0
 
 * LATCHES STARTED WRONG
 * Pulse latch set, one-shot latch done, bias-good delay run out, and the comparator's first stage
@@ -21,9 +21,7 @@ Bugsip wake-up from the open-circuit voltage of the 10 uW source
 .ic v(xdut.xbias.good)={vout_start}
 .ic v(xdut.xcmp.first)={vout_start}
 
-* xtrtol gives this run trtol 7 again, which about halves its points. The wake runs ran through
-* with it at every corner.
-.option xtrtol=7
-.tran 1n 2m 0 0.5u uic
+.param tstop=2m
+.tran 1n {tstop} 0 0.5u uic
 .include benches/wake_run.spice
 .end

@@ -11,7 +11,7 @@ Bugsip wake-up from the open-circuit voltage of the 1 mW source
 
 * VOUT ramps in 100 us from the source's open-circuit voltage, or from its own level if that is lower
 .param vout_start={min(vsrc, vdd)} vout_ramp=100u
-.param stop_pulse=100000
+.param stop_pulse=0
 
 * LATCHES STARTED WRONG
 * Pulse latch set, one-shot latch done, and the clamp's first stage reading VIN below its trip.
@@ -19,9 +19,7 @@ Bugsip wake-up from the open-circuit voltage of the 1 mW source
 .ic v(xdut.xoneshot.q)={vout_start} v(xdut.xoneshot.qb)=0
 .ic v(xdut.xclamp.first)={vout_start}
 
-* xtrtol gives this run trtol 7 again, which about halves its points. The wake runs ran through
-* with it at every corner.
-.option xtrtol=7
-.tran 1n 1m 0 0.5u uic
+.param tstop=1m
+.tran 1n {tstop} 0 0.5u uic
 .include benches/wake_run.spice
 .end

@@ -4,9 +4,10 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vin_c) i(l1) v(vout_src) v(vref) v(xdut.gn) v(pulse_stop)
-stop when v(pulse_stop) > 0.5
-run
+save v(vin_c) i(l1) v(vout_src) v(vref) v(xdut.gn) v(xdut.p)
+.endc
+.include benches/pulse_stop.spice
+.control
 let vin = v(vin_c)
 let il = i(l1)
 let vout = v(vout_src)

@@ -18,9 +18,7 @@ Bugsip short wake-up above the input clamp, 1 mW source, set point 1.1 V
 .ic v(xdut.xoneshot.q)={vdd} v(xdut.xoneshot.qb)=0
 .ic v(xdut.xclamp.first)={vdd}
 
-* xtrtol gives this run trtol 7 again, which about halves its points. The wake runs ran through
-* with it at every corner.
-.option xtrtol=7
-.tran 1n 1m 0 0.5u uic
+.param tstop=1m
+.tran 1n {tstop} 0 0.5u uic
 .include benches/wake_run.spice
 .end

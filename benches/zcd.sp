@@ -12,14 +12,16 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 * VIN starts 30 mV above the set point, so the first pulses fire in every sample
 .param vin0={vref + 0.03}
 
-.tran 1n 120u 0 50n uic
+.param tstop=120u
+.tran 1n {tstop} 0 50n uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save i(l1) v(xdut.p) v(xdut.gp) v(xdut.zc) v(vout_src) v(pulse_stop)
-stop when v(pulse_stop) > 0.5
-run
+save i(l1) v(xdut.p) v(xdut.gp) v(xdut.zc) v(vout_src)
+.endc
+.include benches/pulse_stop.spice
+.control
 let il = i(l1)
 let pulse = v(xdut.p)
 let gp = v(xdut.gp)
