@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test units signoff layout extract layout-plot wake crossings cases clean
+.PHONY: all test units signoff layout extract layout-plot wake crossings options cases clean
 
 # converter at 10 uW and 1 mW, typical corner
 all:
@@ -60,6 +60,10 @@ crossings:
 		$(SIM_CROSSINGS) $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# converter figures under the reference and the adopted solver options, outside CI, hours of CPU
+options:
+	tclsh benches/options.tcl -j $(or $(JOBS),2)
 
 cases:
 	tclsh tests/cases/make_cases.tcl
