@@ -60,6 +60,14 @@ One-shot
   without an operating point. At 8 um it still left one, because the varicap's internal nodes have
   no DC path. The bench now sets rshunt to 1e13 ohm, which leaves Ton unchanged in a typical run and
   lets all 90 samples run.
+- The varicap was one sg13_hv_svaricap with Nx=5 and Ny=9, but the kit's model holds Ny only up
+  to 1 and scales the well resistance wrongly above it (617 ohm against 11 ohm for the same area).
+  We split it into nine cells of Nx=5 and Ny=1 with the same total capacitance (2.49 pF at 1 V).
+  Ton moved by under 0.4 ns at every corner and supply, and the 3-sigma range over 30 samples
+  narrowed to 0.960 to 1.012 us at typical and 1.084 to 1.165 us at slow, because each cell now
+  draws its own mismatch (``signoff sim signoff/bugsip.toml oneshot --corner typ,slow,fast
+  --at vdd=1.5,2.5`` and ``--samples 30``, 2026-12-23, schematic). The charge per pulse and the
+  idle current did not change.
 
 The figures below come from the schematic at 4e0487c (2026-12-22), from
 ``signoff sim signoff/bugsip.toml oneshot --corner typ,slow,fast -j 2`` and
@@ -329,3 +337,101 @@ decision, 200 at the start of a pulse and 170 just before it. Rest between pulse
   points and 406 to 591 s, about half of CI's. eff_1m at typical stopped 3.7 us into the uic start
   with "timestep too small" at the substrate diode of the one-shot's varicap, so the fixture keeps
   reltol 1e-4 until that start is made robust.
+
+The pulse counter is now a control-language loop (benches/pulse_stop.spice) that pauses at each
+edge of P, so the runs have no XSPICE part and trtol is back at its default of 7. The notes below
+come from hand runs on the working tree after the varicap split (2026-12-23, extracted core,
+``signoff sim`` and ``signoff run signoff/bugsip.toml -j 7`` on a machine loaded beyond its 8 cores,
+so the CPU times read high).
+
+- With trtol 7, eff_10u at typical, slow and fast at VOUT 2.0 V took 106,617, 115,795 and 93,810
+  points against 159,287 to 206,646 for the converter runs of CI at trtol 1, and gave the CI figures
+  to the printed digit (87.71, 89.81 and 80.45 %). eff_1m took 83,125 to 106,964 points at its five
+  runs and func_100u 84,822 to 109,690. A zcd sample took about 12,200 points against 23,100.
+- eff_10u at the slow corner and VOUT 1.5 V stopped at 6.647 ms with trouble at node vin_c, 1.3 us
+  before the VIN comparator's output fell after a pulse, while its starved inverters regenerate,
+  and one zcd sample in 30 stopped 3.4 us into the uic start. A copy that saved every node stopped
+  at the same phase of a later pulse (8.718 ms), and with the sparse solver in place of KLU the run
+  passed 6.647 ms but stopped in the same way at 10.79 ms. We did not find the cause in the circuit.
+- Restarting an aborted run from t = 0 with trtol 1 in the same deck ran the slow case through in
+  206,328 points, but signoff voids every run whose log holds an ngspice error, so the restart does
+  not help and was taken out. The fixture sets trtol 3, between the robust 1 and the fast 7.
+- 1 pF on each of the bias lines PB and NB, or an ideal resistor in place of the bias core's rhigh,
+  did not cure the same stop in the offset bench, where the trouble node is the bias core's node X
+  as the comparator flips on its slow ramp: 3 and 11 of 90 samples stopped against 6 of 90
+  (``signoff sim`` of vcomp_offset with 30 samples at VREF 0.4, 0.7 and 1.1 V, 2026-12-23).
+- reltol 1e-3 stopped 8 of 9 short runs (4 pulses at 1 mW, 8 pulses at 10 uW, typical and slow)
+  in the uic start or at the first pulse's edges, with vntol 1e-5 or 1e-4, abstol 1e-13, rshunt
+  1e13, a 10 mohm series resistance in the input capacitor or the sparse solver as well. itl4 50
+  let one of three through. trtol 1000 stopped all three as early as 0.23 us, so Newton and not the
+  truncation error drives the step down. The trouble node was one of the inductor's terminals
+  (vin_c or il_b) or the varicap's substrate diode in every stop.
+- Contrary to the note above, an option set while a run that ``run`` started is paused does apply
+  when it resumes (a diode rectifier took 54 points at reltol 1e-2 for the second half against 281
+  at 1e-6). A tight start followed by reltol 1e-3 from the first pulse on stopped 6 of 6 runs at
+  the next pulses, so the start is not the only weak point.
+- A run at reltol 1e-3 that paused at every edge of P stopped 1 us after its first pulse began, where
+  the same run without pauses ran through. Pauses change the step sequence, so the loop pauses only
+  at the two edges of each pulse.
+- A maximum step of 5 us or 10 us in place of 1 us for the 10 uW decks stopped 8-pulse copies at
+  the slow corner (3.53 ms and 0.419 ms), so eff_10u and func_8u keep 1 us.
+- A zcd sample with a 0.2 us maximum step took 12,035 points against 12,246 with 50 ns and the same
+  figures, because its points sit in the edges. The zcd deck keeps 50 ns.
+
+Option check
+------------
+
+``make options`` runs the converter's sensitive figures under the reference options (trtol 1, the
+old fixture's line) and under the adopted ones, on the same circuit, and prints them side by side.
+Its run on the working tree with the split varicap and trtol 3 (``make options JOBS=6``,
+2026-12-23, extracted core, 80 minutes on 8 cores, 371 CPU-minutes) put all 49 figures inside
+their tolerances. The report's header shows the fixture's line as it was when the target started,
+before trtol 3 was set, but every adopted run's deck holds trtol 3.
+
+==================================  ==============  ===================  ===========
+Figure                              Tolerance       Largest difference   Runs
+==================================  ==============  ===================  ===========
+eff_pct, eff_10u and eff_1m         0.1 point       0.002 point          3 corners
+vin_err_mv, eff_10u and eff_1m      0.5 mV          0.002 mV             3 corners
+pulse_rate_khz                      1 %             0.015 %              3 corners
+il_off_pct, zcd                     0.5 of peak     0.010                nominal, samples 16, 27
+loop_delay_ns, zcd                  2 ns            0.0001 ns            nominal, samples 16, 27
+il_max_ma, wake_short               0.5 mA          0.005 mA             slow
+ton_us, oneshot                     1 %             0.000 %              3 corners, 1.5 and 2.5 V
+delay of the VIN comparator         0.3 us          0 us                 3 corners, 3 levels
+==================================  ==============  ===================  ===========
+
+The efficiency runs are at VOUT 2.0 V at every corner. trtol 3 took 112,930 to 147,223 points
+against 162,786 to 202,783 for the reference, 0.69 to 0.73 of them, and a zcd sample about
+16,300 against 23,300.
+
+Budget
+------
+
+Every run that ``make test`` makes, from the CI run of e4d4ab9 (2026-12-23, clean clone, 44 minutes
+on 8 cores with nothing else running). Transient minutes are ngspice's own figure, summed over the
+runs. They add up to more than the 260 CPU-minutes that bash counted for the whole of ``make
+test``, because eight runs shared the machine's cores, so they read high. The block benches print
+no transient time.
+
+===========================================  ======  ===========  ==========================
+Runs                                         Count   Minutes      Each
+===========================================  ======  ===========  ==========================
+eff_10u (3 corners at own VOUT, 2 at 2.0 V)  5       74.7         117,839 to 150,884 points
+eff_1m (3 corners at own VOUT, 2 at 2.0 V)   5       76.2         110,269 to 140,976 points
+func_100u (3 corners)                        3       40.9         111,835 to 142,115 points
+func_8u (typical)                            1       13.7         125,737 points
+wake_short (slow, 4 pulses)                  1       2.1          17,931 points
+zcd (30 samples)                             30      67.0         up to 159 s
+idle, drivers (33 runs), core benches        41      8.6
+block benches without a printed time         201     not printed  oneshot, clamp, startup,
+                                                                  vcomp_offset, fault rerun
+layout, extraction, DRC, LVS, deck loads             about 21     from the CI run of e03a482
+Reserved: timer bench, 6 runs                6       6            block level
+Reserved: the model's 10 uW transistor run   1       15           one eff_10u run
+Reserved: 3 testmode runs, 4 pulses at 1 mA  3       33           2 MHz tester clock
+===========================================  ======  ===========  ==========================
+
+The printed transients add up to 283 minutes, the work outside them to about 21 and the reserved
+lines to 54, so the table stands near 360 CPU-minutes against the 100 it must fit, and the converter runs at 12 to 18 minutes each
+against 3. The pending list records both.

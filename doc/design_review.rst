@@ -39,8 +39,8 @@ Findings
        impedance is near 440 ohm and the damper is 0.28 to 0.56 kohm, not 1.5 to 2 kohm.
      - ``lx_damping_10u`` and ``lx_damping_1m`` (LX within 50 mV of VIN 1 us after the rectifier
        turns off) are met at every corner in CI. Each converter run prints ``points_per_pulse`` and
-       its transient time. In CI at e03a482 (2026-12-22, extracted core) a converter run took
-       885 to 1,143 s of CPU against 3 minutes, and ``make test`` 369 CPU-minutes against 120,
+       its transient time. In CI at e4d4ab9 (2026-12-23, extracted core) a converter run took
+       715 to 1,086 s of CPU against 3 minutes, and ``make test`` 260 CPU-minutes against 120,
        which the pending list records with the attempts of the design notes.
    * - R3
      - Before the bias runs, a sequencer that powers up with the switch on rings the inductor at
@@ -237,3 +237,70 @@ the specification and the changed plan before it was built, and worked concrete 
        shorter slow Ton of the one-shot's varicap (59.6 mA before it, schematic core). The trip's
        3-sigma spread over 30 samples is 46.4 to 58.9 mV at slow, VREF 1.1 V, with 5:1 pairs of
        32 and 160 um2.
+
+Review of the run cost
+----------------------
+
+A third review read the drawn core, its corners and the run cost, and measured where a converter
+run spends its time points. A reading of the work order for the run cost added W2 to W5. We keep
+the cases of the run cost here. The timers, the start-up row and the layout fault of the same
+review (U1 to U3, V2 to V4 and W1) are not yet built and are listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - U4
+     - A 4-pulse run at 1 mW took 25,363 points, most of them in three logic cascades of about
+       60 node edges each, and the XSPICE pulse counter cut trtol to 1 for the whole circuit.
+     - serious
+     - The pulse counter is a control-language loop, so trtol is no longer forced to 1. Its default
+       of 7 stopped 2 of 44 runs, so the fixture sets 3. The efficiency rows are split so that the
+       typical corner runs once. reltol 1e-3 and longer maximum steps stopped short runs, and the
+       cause was not found, so neither is taken. The lean sequencer is not built yet.
+     - Every converter run prints its points, points a pulse and CPU time, and CI prints the CPU
+       time of ``make test``. With trtol 7 a converter run took 83,125 to 115,795 points on the
+       working tree (2026-12-23) against 159,287 to 206,646 in CI at e03a482. With trtol 3, CI at
+       e4d4ab9 (2026-12-23) took 110,269 to 150,884 points a run and 260 CPU-minutes for ``make
+       test`` against 369. Still above 3 minutes a run and 120 CPU-minutes in all, which the
+       pending list records.
+   * - W2
+     - ``resume`` after a run that reached tstop or aborted starts again from t = 0 over the data,
+       and a ``stop when`` stops the run again while its condition holds.
+     - serious
+     - The loop resumes only a run paused at the edge it armed, below tstop, and arms the opposite
+       edge at each pause. It counts the pulses again from the data, and fails on every other
+       ending, an abort included.
+     - tests/pulse_stop.test runs the loop on a stand-in pulse train: the stop at the third pulse,
+       a run to tstop, a run too short for its pulses, an abort and a missing P (5 tests, all
+       pass).
+   * - W3
+     - At 10 uW the 1 us maximum step puts about 1,000 points between two pulses.
+     - serious
+     - A 5 us and a 10 us maximum step stopped 8-pulse runs at the slow corner, so the step stays
+       at 1 us until the comparator's flip is robust.
+     - Hand runs of 8-pulse copies of eff_10u (2026-12-23, design notes). Open, in the pending
+       list.
+   * - W4
+     - The budget reserved too little for the testmode runs and nothing for the CPU outside the
+       transients or for the timer bench.
+     - serious
+     - The budget table in the design notes lists every run of ``make test`` with its cost and
+       reserves the timer bench, the model's transistor run and three testmode runs at their real
+       cost.
+     - The design notes' budget table, from the CI run of e4d4ab9: near 360 CPU-minutes against
+       100, in the pending list.
+   * - W5
+     - Option checks made once, before the circuit changes, go stale.
+     - serious
+     - ``make options`` runs the tight reference options and the adopted ones on the current
+       circuit and prints the figures side by side with their tolerances. It gates nothing and is
+       rerun after every change to ip/ or the fixture.
+     - tests/options.test covers its comparison (34 tests). Its run on the split varicap with
+       trtol 3 (2026-12-23) put all 49 figures inside their tolerances (design notes, Option
+       check). It was not rerun since, because ip/ and the fixture have not changed.

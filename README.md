@@ -59,15 +59,15 @@ macro in this version.
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit e03a482 (2026-12-22, `.ci/run`,
-55 minutes on 8 cores). A second CI run on a clean clone of 2d65bda (2026-12-22, 55 minutes,
-372 CPU-minutes) gave every figure of both configurations to the printed digit. The converter benches simulate the extracted core (power stage, drivers and
-ZCD, from Magic with parallel fingers merged) together with the other blocks as schematic, which
-signoff lists as "on the schematic" because not every block is drawn. The dead-time rows run the
-extracted drivers into the extracted power stage alone. Every other row is schematic. No figure
-comes from the model, which does not exist yet. Typical is tt, 27 C, VOUT 2.0 V. Slow is ss, 0 C,
-VOUT 1.5 V, wcs passives, and fast is ff, 85 C, VOUT 2.5 V, bcs passives. The efficiency rows run at
-VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
+The figures come from `signoff run` in CI on a clean clone of commit e4d4ab9 (2026-12-23, `.ci/run`,
+44 minutes on 8 cores, `make test` 260 CPU-minutes). The converter benches simulate the extracted
+core (power stage, drivers and ZCD, from Magic with parallel fingers merged) together with the other
+blocks as schematic, which signoff lists as "on the schematic" because not every block is drawn. The
+dead-time rows run the extracted drivers into the extracted power stage alone. Every other row is
+schematic. No figure comes from the model, which does not exist yet. Typical is tt, 27 C, VOUT 2.0 V.
+Slow is ss, 0 C, VOUT 1.5 V, wcs passives, and fast is ff, 85 C, VOUT 2.5 V, bcs passives. The
+efficiency rows run at VOUT 2.0 V at every corner (eff_10u_typ and eff_1m_typ hold the typical
+corner, eff_10u and eff_1m the slow and fast ones), and the regulation rows at the corner's own VOUT.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ VOUT 2.0 V at every corner, and the regulation rows at the corner's own VOUT.
 | p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
 | vin_reg_10u, VIN from the set point | at most 40 mV | 4.9 mV | 2.6 mV | 5.8 mV | extracted core | met |
 | vin_reg_1m | at most 40 mV | 11.5 mV | 9.7 mV | 11.1 mV | extracted core | met |
-| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -11.7 to +10.8 % | | | extracted core | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -11.4 to +14.2 % | | | extracted core | met |
 | bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | schematic | met |
 | function_typ, net power out at 8 uW in | at least 4.4 uW | 6.8 uW | | | extracted core | met |
 | function, net power out at 100 uW in | at least 55 uW | 93.8 uW | 92.8 uW | 86.6 uW | extracted core | met |
@@ -88,8 +88,8 @@ Rows of the project's own configuration:
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.988 to 0.989 us | 1.125 to 1.127 us | 0.859 to 0.865 us | schematic | met |
-| ton_mismatch, 30 samples, 3 sigma | 0.8 to 1.2 us | 0.960 to 1.017 us | | | schematic | met |
+| ton, one-shot on-time at VOUT 1.5 and 2.5 V | 0.8 to 1.2 us | 0.987 to 0.989 us | 1.125 to 1.127 us | 0.859 to 0.864 us | schematic | met |
+| ton_mismatch, 30 samples, 3 sigma | 0.8 to 1.2 us | 0.960 to 1.012 us | | | schematic | met |
 | dead_time_on / dead_time_off | 2 to 10 ns | 4.80 / 4.87 ns | 8.58 / 9.08 ns | 3.51 / 3.19 ns | extracted | met |
 | dead time mismatch, 30 samples, 3 sigma (on / off) | 2 to 10 ns | 4.70 to 4.92 / 4.74 to 4.99 ns | | | extracted | met |
 | lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
@@ -99,7 +99,7 @@ Rows of the project's own configuration:
 | clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1150 / 452 mV | 749 / 56.8 mV | 1543 / 845 mV | schematic | met |
 | clamp trip, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 40 mV | 59.4 / 57.0 mV | 55.6 / 46.4 mV | 69.9 / 67.8 mV | schematic | met |
 | clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1147 / 449 mV | 744 / 50.8 mV | 1540 / 842 mV | schematic | met |
-| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77 us / 56.3 mA / 0 | | extracted core | met |
+| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77.4 us / 56.3 mA / 0 | | extracted core | met |
 
 The clamp's nominal rows and its mismatch rows at typical come from the CI run above. The
 mismatch figures at slow and fast come from `signoff sim` runs of the clamp bench on commit 1d3a50e
@@ -115,16 +115,18 @@ row fail, and the faults check passes on it.
 
 The full wake runs (`make wake`, 2026-12-22, schematic core) met every row at the three corners:
 wake_10u settles in 326 to 413 us with at most 28.4 mA, wake_1m in 339 to 446 us with at most
-54.3 mA and no pulse above 5*VOUT/(5 + Ton). The crossings of the corner ranges are in
+54.3 mA and no pulse above 5*VOUT/(5 + Ton). They ran with the XSPICE pulse counter and trtol 7,
+before the control-language pulse stop and the split varicap, and have not been rerun. The crossings of the corner ranges are in
 doc/crossings.rst.
 
-A converter run takes 159,287 to 206,646 time points and 885 to 1,143 s of CPU in this CI run,
-against the 3 minutes it should take, and a zcd sample up to 156 s against 30 s. The transient
-analyses took 348 CPU-minutes, and `make test` 369 CPU-minutes against 120 (459 in the CI run of
-8c4dba5, before the converter runs used ngspice's KLU solver).
-The efficiency rows are split by corner: eff_10u_typ and eff_1m_typ hold the typical corner at its own VOUT
-of 2.0 V, and eff_10u and eff_1m the slow and fast corners at VOUT 2.0 V, so signoff runs each efficiency
-bench once at typical. signoff/pending lists everything else that is still open.
+A converter run took 110,269 to 150,884 time points and 715 to 1,086 s of CPU in this CI run,
+against the 3 minutes it should take, and a zcd sample 15,795 to 16,342 points and up to 159 s
+against 30 s. `make test` took 260 CPU-minutes against 120, down from 369 in the CI run of
+e03a482. The saving comes from the control-language pulse stop, which lets the fixture set trtol 3
+where the XSPICE counter forced 1, and from the split efficiency rows, which run the typical corner
+once. trtol 7 took about half the points but stopped 2 of 44 runs with "timestep too small".
+`make options` put every figure of the adopted options within its tolerance of the tight ones
+(design notes, Option check). signoff/pending lists this and everything else that is still open.
 
 ## Views
 
@@ -162,6 +164,7 @@ The commands are run from the project's root.
 | `make extract` | Extracts the core cells with Magic and merges their parallel fingers into build/merged |
 | `make layout-plot` | Draws doc/core.png from the core cells |
 | `make crossings` | The block benches at the crossings of the corner ranges, the zcd run where blanking and the ZCD's recovery move apart, and the converter at both ends of the set-point range, outside CI |
+| `make options` | The converter's figures under the tight reference solver options and under the adopted ones, side by side with their tolerances, outside CI (`JOBS=N` runs N simulations at a time) |
 
 `make test` is the test command, and CI runs it. Each bench in benches/ is a plain ngspice deck
 that can also be run by hand from the project's root with `ngspice -b benches/NAME.sp`, which reads
