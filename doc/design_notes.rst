@@ -377,6 +377,17 @@ so the CPU times read high).
   the slow corner (3.53 ms and 0.419 ms), so eff_10u and func_8u keep 1 us.
 - A zcd sample with a 0.2 us maximum step took 12,035 points against 12,246 with 50 ns and the same
   figures, because its points sit in the edges. The zcd deck keeps 50 ns.
+- A leaner sequencer was tried in a copy of the tree and not built in. The delays took their
+  active-low charge input directly, so the hold-off ran from P and the blanking and timeout shared
+  one DONE inverter. P came from QB through one inverter and the latch nodes drove the damper's
+  buffers. One doubled inverter drove PON and the ZCD's FULL, an AOI21 ended the rectifier phase,
+  and NON became NOR2(QB, DONE). The sequencer's swinging nodes fell from 21, 12 and 28 to 16, 7
+  and 19 at P rise, DONE rise and P fall, and a converter run took 5 to 7 % fewer points. The
+  efficiency moved by at most 0.007 point and p_ctrl did not change (``signoff sim`` of eff_10u
+  and eff_1m at three corners, func_8u, idle, wake_short and zcd nominal, trtol 7, 2026-12-23).
+  A first version with a minimum PON inverter delayed the rectifier's turn-off by 0.24 ns and cost
+  up to 0.08 point at 8 to 10 uW, so the shared inverter is doubled. The zcd_current samples, the
+  full wake runs and the option check were not run on it.
 
 Option check
 ------------
