@@ -7,7 +7,8 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 
 .include ip/bugsip.spice
 .include benches/fixture.spice
-.param stop_pulse=4
+* The figure comes from the second pulse, so the run stops as the third starts.
+.param stop_pulse=3
 
 * VIN starts 30 mV above the set point, so the first pulses fire in every sample
 .param vin0={vref + 0.03}

@@ -4,7 +4,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval zcd {
-    variable measured_pulse 3
+    # The second pulse is measured, so a run stops as the third starts. In the 30 samples of the CI
+    # run of e4d4ab9 the second pulse's figure was within 0.1 % of the peak of the third's.
+    variable measured_pulse 2
 }
 
 proc zcd::figures {columns} {

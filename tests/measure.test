@@ -107,9 +107,13 @@ test zcd-known {7 % of the peak at the rectifier's turn-off} -body {
     list [near [dict get $figures il_off_pct] 7.0 0.01] [near [dict get $figures loop_delay_ns] 30.5 0.01]
 } -result {1 1}
 
-test zcd-points {eleven time points in each of the three pulse cycles before the fourth} -body {
+test zcd-points {eleven time points in each of the two pulse cycles before the third} -body {
     dict get [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]] points_per_pulse
 } -result 11.0
+
+test zcd-two-pulses {a run stopped before the third pulse fails} -body {
+    zcd::figures [measure::read_table [file join $cases zcd_two_pulses.dat]]
+} -returnCodes error -result {only 2 pulses fired, 3 are needed}
 
 test zcd-missing {a missing table fails the read} -body {
     zcd::figures [measure::read_table [file join $cases no_such_table.dat]]

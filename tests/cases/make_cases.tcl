@@ -108,6 +108,9 @@ for {set k 0} {$k < 4} {incr k} {
 }
 write_table [file join $here zcd_known.dat] {time il pulse gp zc vout} $rows
 
+# the same run stopped before the third pulse, which the measured second pulse needs
+write_table [file join $here zcd_two_pulses.dat] {time il pulse gp zc vout} [lrange $rows 0 21]
+
 # WAKE RUN
 # VOUT 2.0 V, set point 1.0 V. Four pulses with on-times of 1, 2, 0.5 and 1 us start at VIN 1.70,
 # 1.50, 1.75 and 1.20 V, so the first two lie above 5*VOUT/(5 + Ton) and the third does not. VIN
