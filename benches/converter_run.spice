@@ -4,7 +4,7 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref)
+save v(vin_c) i(vsrc) v(vout_src) i(vout) v(xdut.p) v(lx) v(vref) v(xdut.xseq.hold)
 .endc
 .include benches/pulse_stop.spice
 .control
@@ -16,7 +16,8 @@ let iout = i(vout)
 let pulse = v(xdut.p)
 let lx = v(lx)
 let vref = v(vref)
-wrdata eff.dat vin isrc cin vout iout pulse lx vref
+let hold = v(xdut.xseq.hold)
+wrdata eff.dat vin isrc cin vout iout pulse lx vref hold
 let points = length(time)
 echo "time_points = $&points"
 rusage trantime traniter

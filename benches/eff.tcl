@@ -7,6 +7,38 @@ namespace eval eff {
     variable first_pulse 5
     variable last_pulse 25
     variable settle_time 1e-6
+    # A pulse that starts this soon after the hold-off ends was fired by a comparator that was
+    # still high, so it belongs to the group of the pulse before it.
+    variable chain_time 100e-9
+}
+
+# largest number of pulses fired back to back, each as the previous one's hold-off ended
+proc eff::largest_group {time pulse hold level first last} {
+    variable chain_time
+    set starts [measure::crossings $time $pulse $level rise]
+    set releases [measure::crossings $time $hold $level rise]
+    # a group that starts before the window counts whole
+    set largest 1
+    set group 1
+    for {set k 1} {$k <= $last} {incr k} {
+        set start [lindex $starts $k]
+        set chained 0
+        foreach release $releases {
+            if {$release > [lindex $starts [expr {$k - 1}]] && $release <= $start
+                && $start - $release <= $chain_time} {
+                set chained 1
+            }
+        }
+        if {$chained} {
+            incr group
+        } else {
+            set group 1
+        }
+        if {$k >= $first && $group > $largest} {
+            set largest $group
+        }
+    }
+    return $largest
 }
 
 proc eff::figures {columns} {
@@ -14,7 +46,7 @@ proc eff::figures {columns} {
     variable last_pulse
     variable settle_time
 
-    measure::take $columns time vin isrc cin vout iout pulse lx vref
+    measure::take $columns time vin isrc cin vout iout pulse lx vref hold
     set cin [lindex $cin 0]
 
     # pulse edges at half the rail
@@ -57,6 +89,7 @@ proc eff::figures {columns} {
         pin_uw [expr {1e6 * $energy_in / $span}] \
         pulses [llength $starts] \
         pulse_rate_khz [expr {1e-3 * ($last_pulse - $first_pulse) / $span}] \
+        pulse_group [eff::largest_group $time $pulse $hold $level [expr {$first_pulse - 1}] [expr {$last_pulse - 2}]] \
         lx_settle_mv [expr {1e3 * $settle}] \
         points_per_pulse [measure::points_per_pulse $time $start $stop [expr {$last_pulse - $first_pulse}]]]
 }

@@ -389,6 +389,33 @@ so the CPU times read high).
   up to 0.08 point at 8 to 10 uW, so the shared inverter is doubled. The zcd_current samples, the
   full wake runs and the option check were not run on it.
 
+We then found why the looser runs stop (hand runs with ngspice's ``set ngdebug``, 2026-12-23). In
+every stop we looked at, the solution itself had become NaN: a 4-pulse eff_1m run at typical with
+reltol 1e-3 (3.538 us, extracted core), eff_10u at the slow corner with trtol 7, and the vcomp_offset
+sample of CI at e4d4ab9 that stopped at 24.94 ms (typ, VREF 0.4 V, sample 2) all print "node ... is
+nan" for the node that the stop names, and that node is simply the first one in the matrix. The
+trouble node of the earlier notes (vin_c, il_b, the varicap's diode, the bias core's X) therefore
+says nothing about the cause.
+
+- In the offset sample the step had doubled five times in a row to 2.3 us while the comparator's
+  second stage had already begun to regenerate. Newton failed on the next step and every later
+  attempt, down to 6e-17 s, was NaN.
+- A failed Newton iteration leaves its last iterate in the solution vector. The kit's PSP, varicap
+  and resistor models are compiled Verilog-A (OSDI), and ngspice evaluates them at that vector on
+  the next attempt, where its own SPICE devices start from a prediction made from the accepted
+  points. None of the kit's Verilog-A models limits its junction or gate voltages. One diverged
+  iteration is therefore enough, and a shorter step cannot recover the run.
+- Any change that moves the step sequence moves the stop. The same eff_1m case ran through with
+  cshunt 1e-15, gmin 1e-10, rshunt 1e9, a 50 ns maximum step, trtol 1 or the sparse solver, and
+  stopped with itl4 40. The six offset samples that stopped in CI all ran through once the bench
+  put 0.1 fF on every node (cshunt 1e-16, as the converter fixture does), but the full 90 samples
+  then lost 11 others, and a 10 us maximum step in place of 50 us lost 6 (``signoff sim
+  signoff/bugsip.toml vcomp_offset --corner typ --samples 30``, 2026-12-23). Both were taken out.
+
+The stops are therefore a matter of chance per run, and their rate rises with the step. No solver
+option removes the mechanism, so a looser option can only be adopted on the evidence of many runs,
+and the converter runs keep reltol 1e-4 and trtol 3.
+
 Option check
 ------------
 

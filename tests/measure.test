@@ -85,6 +85,26 @@ test points-reversed {a window that ends before it starts gives no figure} -body
     measure::points_per_pulse {0 1 2 3} 3 1 2
 } -returnCodes error -match glob -result {no pulses*}
 
+test eff-single-pulses {no pulse starts as the hold-off ends} -body {
+    dict get [eff_case eff_known.dat] pulse_group
+} -result 1
+
+test eff-group-early {a group of three early in the window} -body {
+    dict get [eff_case eff_groups.dat] pulse_group
+} -result 3
+
+test eff-group-late {and late in it} -body {
+    dict get [eff_case eff_groups_reversed.dat] pulse_group
+} -result 3
+
+test eff-group-straddle {a group that begins before the window counts whole} -body {
+    dict get [eff_case eff_groups_straddle.dat] pulse_group
+} -result 4
+
+test eff-no-hold {a table without the hold-off's node gives no figure} -body {
+    eff_case eff_no_hold.dat
+} -returnCodes error -match glob -result {*has no vector hold*}
+
 test eff-few-pulses {a run with fewer than 25 pulses gives no figure} -body {
     eff_case eff_few_pulses.dat
 } -returnCodes error -match glob -result {only 20 pulses fired*}

@@ -30,12 +30,15 @@ proc write_garbled {path names rows last} {
 # CONVERTER RUN
 # Pulses rise at k ms + 0.1 ms and fall at k ms + 0.2 ms. Constant powers give 80 % and 8 uW out.
 # VIN leaves the set point by +12 mV inside the window and by -30 mV before it. LX differs from VIN
-# 1 us after the ends of two measured pulses, by the two values given.
+# 1 us after the ends of two measured pulses, by the two values given. The hold-off ends 0.75 ms
+# before each next pulse, so no two pulses are back to back.
 proc converter_rows {count first_lx second_lx} {
     set rows {}
     for {set k 0} {$k < $count} {incr k} {
         set base [expr {$k * 1e-3}]
-        foreach {offset pulse} {0 0 0.1e-3 0 0.1001e-3 2 0.2e-3 2 0.2001e-3 0 0.2011e-3 0 0.5e-3 0} {
+        foreach {offset pulse hold} {
+            0 0 2 0.1e-3 0 2 0.1001e-3 2 0 0.2e-3 2 0 0.2001e-3 0 0 0.2011e-3 0 0 0.5e-3 0 2
+        } {
             set t [expr {$base + $offset}]
             set vin 0.5
             if {$k == 2 && $offset == 0.5e-3} {
@@ -51,13 +54,13 @@ proc converter_rows {count first_lx second_lx} {
             if {$offset == 0.2011e-3 && $k == 9} {
                 set lx [expr {$vin + $second_lx}]
             }
-            lappend rows [list $t $vin 20e-6 4.7e-6 2.0 4e-6 $pulse $lx 0.5]
+            lappend rows [list $t $vin 20e-6 4.7e-6 2.0 4e-6 $pulse $lx 0.5 $hold]
         }
     }
     return $rows
 }
 
-set names {time vin isrc cin vout iout pulse lx vref}
+set names {time vin isrc cin vout iout pulse lx vref hold}
 write_table [file join $here eff_known.dat] $names [converter_rows 30 0.020 -0.035]
 write_table [file join $here eff_reversed.dat] $names [converter_rows 30 -0.035 0.020]
 write_table [file join $here eff_few_pulses.dat] $names [converter_rows 20 0.020 -0.035]
@@ -82,7 +85,43 @@ write_table [file join $here eff_capacitor.dat] $names $rows
 
 # a converter table with one garbled value
 write_garbled [file join $here eff_garbled.dat] $names [converter_rows 30 0.020 -0.035] \
-    "0.031 0.5 2e-05 4.7e-06 2.0 nan 0 0.5 0.5"
+    "0.031 0.5 2e-05 4.7e-06 2.0 nan 0 0.5 0.5 2"
+
+# the same run without the hold-off's node
+set rows {}
+foreach row [converter_rows 30 0.020 -0.035] {
+    lappend rows [lrange $row 0 end-1]
+}
+write_table [file join $here eff_no_hold.dat] [lrange $names 0 end-1] $rows
+
+# PULSE GROUPS
+# Pulses of 2 us. A pulse in a group starts 50 ns after the hold-off of the one before ends, 6 us
+# after its fall, and a new group starts 200 us after the last fall. The group sizes are given in
+# order. Pulses 5 to 24 are measured.
+proc group_rows {sizes} {
+    set rows {}
+    set t 10e-6
+    foreach size $sizes {
+        for {set k 0} {$k < $size} {incr k} {
+            foreach {offset pulse hold} {
+                0 0 2 1e-9 2 0 2e-6 2 0 2.001e-6 0 0 7.999e-6 0 0 8e-6 0 2
+            } {
+                lappend rows [list [expr {$t + $offset}] 0.5 20e-6 4.7e-6 2.0 4e-6 $pulse 0.5 0.5 $hold]
+            }
+            set t [expr {$t + 8.05e-6}]
+        }
+        set t [expr {$t + 200e-6}]
+    }
+    lappend rows [list [expr {$t + 1e-6}] 0.5 20e-6 4.7e-6 2.0 4e-6 0 0.5 0.5 2]
+    return $rows
+}
+
+# a group of four before the window, then one of three early in it
+write_table [file join $here eff_groups.dat] $names [group_rows {4 1 3 2 1 2 2 1 2 1 2 2 2 3}]
+# the group of three late in the window
+write_table [file join $here eff_groups_reversed.dat] $names [group_rows {4 2 1 2 2 1 2 1 2 3 1 2 3}]
+# a group of four that starts two pulses before the window
+write_table [file join $here eff_groups_straddle.dat] $names [group_rows {2 4 2 1 2 1 2 1 2 1 2 2 2 2}]
 
 # ZCD RUN
 # Four pulses 10 us apart. In each the current ramps to 20 mA in 1 us and falls at 20 mA/us. ZC rises
