@@ -33,25 +33,17 @@ XLN lload lload 0 0 sg13_hv_nmos w=2u l=4u
 .tran 0.5u 2m 0 2u
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-meas tran iref find i(VLM) at=2m
-meas tran isup find i(VSUP) at=2m
-meas tran iload find i(VLS) at=2m
-let error = abs(i(VLM) - iref) - 0.1 * abs(iref)
-meas tran tsettle when error=0 cross=last
-let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran tgood when v(bgood)=$&half rise=1
-let tearly = tsettle - 10u
-meas tran vearly max v(bgood) from=0 to=$&tearly
-let t_start_us = tsettle * 1e6
-let i_bias_na = iref * 1e9
-let i_total_na = (isup - iload) * 1e9
-let t_good_us = tgood * 1e6
-let bgood_early_mv = vearly * 1e3
-echo "t_start_us = $&t_start_us"
-echo "i_bias_na = $&i_bias_na"
-echo "i_total_na = $&i_total_na"
-echo "t_good_us = $&t_good_us"
-echo "bgood_early_mv = $&bgood_early_mv"
+
+* WAVEFORMS FOR THE START-UP FIGURES
+option numdgt=9
+let supply = i(VSUP)
+let load = i(VLS)
+let bias = i(VLM)
+let rail = v(vdd)
+let good = v(bgood)
+wrdata startup.dat supply load bias rail good
 .endc
 .end

@@ -227,3 +227,54 @@ write_table [file join $here zcd_block_undecided.dat] $names \
 # a ZCD block table with one garbled value
 write_garbled [file join $here zcd_block_garbled.dat] $names [zcd_block_rows [edges {*}$decisions]] \
     "4.7e-05 -0.002 2.0 nan 2.0"
+
+# STARTUP RUN
+# The rail ramps to 1.5 V in 100 us. The bias kicks to 40 nA at 50 us, undershoots to 16 nA at
+# 70 us and settles at 20 nA, so it enters the 18 to 22 nA band for good at 75 us. BGOOD bumps
+# to 40 mV at 30 us and 60 mV at 70 us, and rises to the rail at 90 us. The supply draws 150 nA
+# at the end, of which the load takes 20 nA.
+proc startup_rows {bias_knots good_knots} {
+    set rail_knots {0 0 100e-6 1.5 400e-6 1.5}
+    set times {}
+    for {set k 0} {$k <= 400} {incr k} {
+        lappend times [expr {$k * 1e-6}]
+    }
+    foreach {t v} [concat $bias_knots $good_knots] {
+        lappend times $t
+    }
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        set bias [pwl_at $bias_knots $t]
+        set supply [expr {150e-9 * [pwl_at $rail_knots $t] / 1.5}]
+        lappend rows [list $t $supply $bias $bias [pwl_at $rail_knots $t] [pwl_at $good_knots $t]]
+    }
+    return $rows
+}
+
+set names {time supply load bias rail good}
+set settled {0 0 40e-6 0 50e-6 40e-9 60e-6 20e-9 70e-6 16e-9 80e-6 20e-9 400e-6 20e-9}
+set good {0 0 20e-6 0 30e-6 0.04 40e-6 0 60e-6 0 70e-6 0.06 80e-6 0 90e-6 0 90.001e-6 1.35001
+    100e-6 1.5 400e-6 1.5}
+write_table [file join $here startup_known.dat] $names [startup_rows $settled $good]
+
+# the last excursion an overshoot to 26 nA at 70 us, so the band is entered at 76.67 us
+write_table [file join $here startup_overshoot.dat] $names \
+    [startup_rows [lreplace $settled 9 9 26e-9] $good]
+
+# the core left in its zero-current state, with a few pA from the ramp
+write_table [file join $here startup_never.dat] $names \
+    [startup_rows {0 0 5e-6 15e-12 10e-6 2e-15 400e-6 2e-15} {0 0 400e-6 0}]
+
+# after the kick the bias settles at 5 nA, or at 70 nA, and BGOOD rises as in the known run
+write_table [file join $here startup_low.dat] $names \
+    [startup_rows {0 0 40e-6 0 50e-6 40e-9 60e-6 20e-9 70e-6 5e-9 400e-6 5e-9} $good]
+write_table [file join $here startup_high.dat] $names \
+    [startup_rows {0 0 40e-6 0 50e-6 40e-9 60e-6 60e-9 70e-6 70e-9 400e-6 70e-9} $good]
+
+# BGOOD rises at 60 us, while the bias still undershoots
+write_table [file join $here startup_early.dat] $names \
+    [startup_rows $settled {0 0 60e-6 0 60.001e-6 0.90001 100e-6 1.5 400e-6 1.5}]
+
+# a startup table with one garbled value
+write_garbled [file join $here startup_garbled.dat] $names [startup_rows $settled $good] \
+    "0.000401 1.5e-07 2e-08 -nan 1.5 1.5"
