@@ -3,13 +3,20 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# The bias block is designed for 13 nA (ss, 0 C) to 37 nA (ff, 85 C) in one unit. The window is
-# widened to 10 and 50 nA for the supply range and mismatch, and still rejects a loop left in its
-# zero-current state or settled at a wrong operating point.
+# The bias block is designed for 13 nA (ss, 0 C) to 37 nA (ff, 85 C) in one unit, and VOUT from 1.5
+# to 2.5 V moves that by under 2 %. The window is widened to 10 and 50 nA for mismatch, and still
+# rejects a loop left in its zero-current state or settled at a wrong operating point.
 namespace eval startup {
     variable window {10e-9 50e-9}
     variable band 0.1
     variable early_guard 10e-6  ;# BGOOD's early level is read up to this long before settling
+}
+
+# A run that is judged wrong is reported with this error code. It prints its reason in place of
+# the figures and exits 0, so the row fails for want of a figure. A table that can't be read is
+# an error of the bench itself and exits 1.
+proc startup::reject {message} {
+    return -code error -errorcode {STARTUP REJECTED} $message
 }
 
 proc startup::nanoamps {current} {
@@ -26,12 +33,12 @@ proc startup::check_final {bias low high} {
     set window "the [startup::nanoamps $low] to [startup::nanoamps $high] nA window"
     set ends "its current ends the run at [startup::nanoamps $final] nA"
     if {[tcl::mathfunc::max {*}$bias] < $low} {
-        error "the bias never started: $ends and never reached $window"
+        startup::reject "the bias never started: $ends and never reached $window"
     }
     if {$final < $low} {
-        error "the bias settled low: $ends, below $window"
+        startup::reject "the bias settled low: $ends, below $window"
     }
-    error "the bias settled high: $ends, above $window"
+    startup::reject "the bias settled high: $ends, above $window"
 }
 
 # time after which the current stays inside the window and within the band of its final value
@@ -71,8 +78,8 @@ proc startup::good_time {time good rail settled} {
     foreach output $good supply $rail value $excess {
         if {$supply > 0} {
             if {$value >= 0} {
-                error [format "BGOOD is high at the start of the ramp (%.3g V with the rail at %.3g V)" \
-                    $output $supply]
+                startup::reject [format \
+                    "BGOOD is high at the start of the ramp (%.3g V with the rail at %.3g V)" $output $supply]
             }
             break
         }
@@ -80,17 +87,17 @@ proc startup::good_time {time good rail settled} {
 
     set rises [measure::crossings $time $excess 0 rise]
     if {[llength $rises] == 0} {
-        error [format "BGOOD never rose (it ends at %.3g V with the rail at %.3g V)" \
+        startup::reject [format "BGOOD never rose (it ends at %.3g V with the rail at %.3g V)" \
             [lindex $good end] [lindex $rail end]]
     }
     set rise [lindex $rises 0]
     if {$rise < $settled} {
-        error [format "BGOOD rose at %.1f us, before the bias settled at %.1f us" \
+        startup::reject [format "BGOOD rose at %.1f us, before the bias settled at %.1f us" \
             [expr {1e6 * $rise}] [expr {1e6 * $settled}]]
     }
     foreach fall [measure::crossings $time $excess 0 fall] {
         if {$fall > $rise} {
-            error [format "BGOOD fell at %.1f us after rising at %.1f us" \
+            startup::reject [format "BGOOD fell at %.1f us after rising at %.1f us" \
                 [expr {1e6 * $fall}] [expr {1e6 * $rise}]]
         }
     }
@@ -121,9 +128,12 @@ proc startup::figures {columns} {
         bgood_early_mv [expr {1e3 * $early}]]
 }
 
-# Only the message is printed on failure, so the run's summary names what was wrong.
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {measure::main $argv startup.dat startup::figures} message]} {
+    if {[catch {measure::main $argv startup.dat startup::figures} message options]} {
+        if {[dict get $options -errorcode] eq {STARTUP REJECTED}} {
+            puts $message
+            exit 0
+        }
         puts stderr $message
         exit 1
     }

@@ -84,4 +84,26 @@ test startup-missing-vector {a table from another bench fails} -body {
     startup_case wake_known.dat
 } -returnCodes error -match glob -result {*has no vector supply*}
 
+# COMMAND LINE
+# A rejected run prints its reason and no figure, so the row fails for want of one. A table that
+# can't be read stops the bench.
+test startup-rejected-code {a judged failure carries its own error code, a read failure does not} -body {
+    catch {startup_case startup_low.dat} message judged
+    catch {startup_case startup_garbled.dat} message unread
+    list [dict get $judged -errorcode] [dict get $unread -errorcode]
+} -result {{STARTUP REJECTED} NONE}
+
+test startup-command-rejected {the command prints the reason in place of the figures and exits 0} -body {
+    exec tclsh [file join $root benches startup.tcl] [file join $cases startup_early.dat]
+} -result {BGOOD rose at 60.0 us, before the bias settled at 75.0 us}
+
+test startup-command-known {the command prints the five figures of the known run} -body {
+    set output [exec tclsh [file join $root benches startup.tcl] [file join $cases startup_known.dat]]
+    regexp -all -inline -line {^\w+ = } $output
+} -result {{t_start_us = } {i_bias_na = } {i_total_na = } {t_good_us = } {bgood_early_mv = }}
+
+test startup-command-missing {the command exits 1 on a missing table} -body {
+    exec tclsh [file join $root benches startup.tcl] [file join $cases no_such_table.dat]
+} -returnCodes error -match glob -result {no waveform table*}
+
 cleanupTests
