@@ -45,16 +45,17 @@ wake:
 	exit $$status
 
 # crossings of the corner ranges, outside CI, at most two ngspice runs at a time
-CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs,sf,fs
+CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_low_bcs,ff_cold_high,tt_wcs,tt_bcs,sf,fs
 BLOCK_BENCHES := startup oneshot drivers vcomp clamp lshift zcd_block idle
 SIM_CROSSINGS := signoff sim benches/crossings.toml
 
 crossings:
 	@status=0; \
 	$(SIM_CROSSINGS) eff_vref04 --corner fast --out build/crossings/eff_vref04 & low=$$!; \
-	$(SIM_CROSSINGS) eff_vref11 --corner slow --out build/crossings/eff_vref11 & high=$$!; \
+	$(SIM_CROSSINGS) eff_vref11 --corner slow,ff_hot_low_bcs --out build/crossings/eff_vref11 & high=$$!; \
 	wait $$low || status=1; \
 	wait $$high || status=1; \
+	$(SIM_CROSSINGS) eff_1m --corner tt_bcs,ss_bcs -j 2 --out build/crossings/eff_1m || status=1; \
 	$(SIM_CROSSINGS) zcd --corner ss_bcs,tt_bcs,ff_wcs --samples 0 -j 2 --out build/crossings/zcd || status=1; \
 	for bench in $(BLOCK_BENCHES); do \
 		$(SIM_CROSSINGS) $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
