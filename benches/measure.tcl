@@ -28,7 +28,8 @@ proc measure::read_table {path} {
             error "row $row of $path has [llength $values] values, not $width"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
                 error "row $row of $path holds '$value' under $name"
             }
             dict lappend columns $name $value

@@ -1,9 +1,13 @@
-ZCD: static trip, delay on the 10 uW ramp and supply currents
+ZCD: static trip, delay on the 10 uW ramp, supply currents and the 10 uW rectifier turn-off
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.0
 .include ip/zcd.spice
+.include ip/drivers.spice
+.include ip/power.spice
+.include ip/seq.spice
+.include ip/oneshot.spice
 
 * RAMPS
 * Pulse 1 is the 10 uW case, 22.7 mV falling at 68 uV/ns. Pulse 2 falls at 0.25 uV/ns and
@@ -47,7 +51,53 @@ XLDP zcn zc vaux vaux sg13_hv_pmos w=2u l=0.4u
 XLDN zcn zc 0 0 sg13_hv_nmos w=1u l=0.45u
 XCLD zc 0 cparasitic c=15f
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* PULSE AT 10 UW
+* A second copy of the ZCD ends one 10 uW pulse through the macro's own path: the sequencer and
+* the one-shot from their schematics, the drawn drivers and the drawn power stage. The peak, the
+* falling slope and the rectifier's drop then come from the circuit at each corner, with VIN held
+* at the 10 uW set point of 0.5 V and the 22 uH, 0.4 ohm inductor.
+.param vin=0.5 tcmp=1u
+VINS vin 0 {vin}
+LIND vin il_a 22u
+RIND il_a il_b 0.4
+VIL il_b lx_pkg 0
+RPLX lx_pkg lxp 50m
+VSUP vsup 0 {vdd}
+RPOUT vsup voutp 50m
+RPGND pgnd 0 50m
+
+* The VIN comparator stands in as two gates fed by a 300 ns pulse.
+VCMP cmpi 0 pwl(0 0 {tcmp} 0 {tcmp+2n} {vdd} {tcmp+300n} {vdd} {tcmp+302n} 0)
+XCP1 cmpn cmpi voutp voutp sg13_hv_pmos w=2u l=0.4u
+XCN1 cmpn cmpi 0 0 sg13_hv_nmos w=1u l=0.45u
+XCP2 cmp cmpn voutp voutp sg13_hv_pmos w=2u l=0.4u
+XCN2 cmp cmpn 0 0 sg13_hv_nmos w=1u l=0.45u
+RBG bgood voutp 10k
+RHI high 0 10k
+
+XSEQ cmp high done zcp bgood p non pon zfull damp dampb voutp 0 seq
+XONE p done voutp 0 oneshot
+XZCD lxp voutp p zfull zcp voutp 0 zcd
+XDRV non pon gn gp voutp 0 drivers
+XPWR lxp vin gn gp damp dampb voutp pgnd 0 power
+
+* wire loads as in the macro
+XW1 cmp 0 cparasitic c=20f
+XW2 done 0 cparasitic c=20f
+XW3 zcp 0 cparasitic c=30f
+XW4 non 0 cparasitic c=20f
+XW5 pon 0 cparasitic c=20f
+XW6 gn 0 cparasitic c=200f
+XW7 gp 0 cparasitic c=200f
+XW8 p 0 cparasitic c=40f
+
+* The pulse latch has two stable states with the comparator low, so the operating point is
+* pointed at the idle one.
+.nodeset v(xseq.q)=0 v(xseq.qb)={vdd} v(p)=0 v(non)=0 v(pon)=0 v(gn)=0 v(gp)={vdd}
++ v(damp)={vdd} v(dampb)=0
+
+* The one-shot's varicap leaves inner nodes without a DC path, as in the one-shot bench.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13
 .tran 0.5n 47u 0 10n
 
 * Trip and delay are read by benches/zcd_block.tcl from the written vectors. ZC pulses for up to
@@ -56,7 +106,7 @@ XCLD zc 0 cparasitic c=15f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdiff) v(zc) v(full) v(vout) i(VDDS) i(VOUTS) i(VLX)
+save v(vdiff) v(zc) v(full) v(vout) i(VDDS) i(VOUTS) i(VLX) i(VIL) v(p) v(gp) v(zcp) v(voutp)
 run
 
 * SUPPLY CURRENTS
@@ -90,7 +140,11 @@ let diff = v(vdiff)
 let output = v(zc)
 let gate = v(full)
 let supply = v(vout)
-wrdata zcd_block.dat diff output gate supply
+let il = i(VIL)
+let pulse = v(p)
+let rectifier = v(gp)
+let decision = v(zcp)
+wrdata zcd_block.dat diff output gate supply il pulse rectifier decision
 let points = length(time)
 echo "time_points = $&points"
 rusage trantime traniter

@@ -1,4 +1,5 @@
-# ZCD trip on the slow ramp and loop delay on the 10 uW ramp, from the table of a zcd_block run.
+# ZCD trip on the slow ramp, loop delay on the 10 uW ramp and the current at the 10 uW turn-off,
+# from the table of a zcd_block run.
 # Usage: tclsh benches/zcd_block.tcl [TABLE]   (default: $SIGNOFF_DIR/zcd_block.dat, else ./zcd_block.dat)
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -44,6 +45,56 @@ proc zcd_block::decision {time output level start stop} {
     return $last
 }
 
+# Inductor current when the rectifier's gate rises, as a share of the pulse's peak. The pulse
+# must fire once, and the rectifier must turn on before it turns off.
+proc zcd_block::turn_off {time il pulse rectifier decision level} {
+    set starts [measure::crossings $time $pulse $level rise]
+    if {[llength $starts] != 1} {
+        error "the pulse started [llength $starts] times, the bench fires it once"
+    }
+    set start [lindex $starts 0]
+
+    set on {}
+    foreach fall [measure::crossings $time $rectifier $level fall] {
+        if {$fall > $start} {
+            set on $fall
+            break
+        }
+    }
+    if {$on eq {}} {
+        error "the rectifier did not turn on in the pulse"
+    }
+    set off {}
+    foreach rise [measure::crossings $time $rectifier $level rise] {
+        if {$rise > $on} {
+            set off $rise
+            break
+        }
+    }
+    if {$off eq {}} {
+        error "the rectifier did not turn off in the pulse"
+    }
+
+    set fired {}
+    foreach rise [measure::crossings $time $decision $level rise] {
+        if {$rise > $on && $rise < $off} {
+            set fired $rise
+        }
+    }
+    if {$fired eq {}} {
+        error "the ZCD did not fire before the rectifier turned off"
+    }
+
+    set peak [measure::peak $time $il $start $off]
+    if {$peak <= 0} {
+        error "no inductor current in the pulse"
+    }
+    return [dict create \
+        il_off_pct [expr {100.0 * [measure::value_at $time $il $off] / $peak}] \
+        il_peak_ma [expr {1e3 * $peak}] \
+        loop_delay_ns [expr {1e9 * ($off - $fired)}]]
+}
+
 proc zcd_block::figures {columns} {
     measure::take $columns time diff output gate supply
     set level [expr {0.5 * [lindex $supply 0]}]
@@ -75,10 +126,14 @@ proc zcd_block::figures {columns} {
     }
     set fast_decision [zcd_block::decision $time $output $level $fast_start $fast_stop]
 
-    return [dict create \
+    set figures [dict create \
         trip_mv [expr {1e3 * $trip}] \
         delay_ns [expr {1e9 * ($fast_decision - $cross)}] \
         v_zc_mv [expr {1e3 * [measure::value_at $time $diff $fast_decision]}]]
+
+    # turn-off of the pulse through the power stage
+    measure::take $columns il pulse rectifier decision
+    return [dict merge $figures [zcd_block::turn_off $time $il $pulse $rectifier $decision $level]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -181,20 +181,35 @@ write_garbled [file join $here wake_garbled.dat] $names [wake_rows $vin_knots $i
 # 22.7 mV and falls at 68 uV/ns in the first window, and steps to 7 mV and falls at 0.25 uV/ns in
 # the second. ZC rises at 4.0 mV on the slow ramp (22.002 us) and 30 ns after the fast ramp
 # crosses 4.0 mV (1.807 us), and falls after FULL.
-proc zcd_block_rows {output_knots} {
+# The pulse through the power stage starts at 0.5 us. The inductor current rises to 20 mA at
+# 1.5 us and falls at 60 mA/us, the rectifier's gate falls at 1.505 us and rises at off, and ZC
+# rises at fired: with the defaults the current at turn-off is -1.0 mA, -5 % of the peak, 5 ns
+# after ZC.
+proc zcd_block_rows {output_knots {off 1.85e-6} {fired 1.845e-6} {pulse_knots {}}} {
     set diff_knots {0 -1.95 1.5e-6 -1.95 1.502e-6 0.0227 2.002e-6 -0.0113 2.05e-6 -1.5 9.0e-6 -1.5
         10.0e-6 -1.95 10.002e-6 0.007 46.002e-6 -0.002 47e-6 -0.002}
     set gate_knots {0 0 1.5e-6 0 1.502e-6 2.0 2.0e-6 2.0 2.002e-6 0 10.0e-6 0 10.002e-6 2.0 47e-6 2.0}
+    set il_knots {0 0 0.5e-6 0 1.5e-6 0.02 2.5e-6 -0.04 47e-6 -0.04}
+    if {$pulse_knots eq {}} {
+        set pulse_knots {0 0 0.499e-6 0 0.501e-6 2.0 3.0e-6 2.0 3.002e-6 0 47e-6 0}
+    }
+    set rectifier_knots [list 0 2.0 1.504e-6 2.0 1.506e-6 0 [expr {$off - 0.5e-9}] 0 \
+        [expr {$off + 0.5e-9}] 2.0 47e-6 2.0]
+    set decision_knots [list 0 0 [expr {$fired - 0.5e-9}] 0 [expr {$fired + 0.5e-9}] 2.0 \
+        [expr {$off + 20e-9}] 2.0 [expr {$off + 21e-9}] 0 47e-6 0]
     set times {}
     for {set k 0} {$k <= 470} {incr k} {
         lappend times [expr {$k * 1e-7}]
     }
-    foreach {t v} [concat $diff_knots $gate_knots $output_knots] {
+    foreach {t v} [concat $diff_knots $gate_knots $output_knots $il_knots $pulse_knots \
+                       $rectifier_knots $decision_knots] {
         lappend times $t
     }
     set rows {}
     foreach t [lsort -real -unique $times] {
-        lappend rows [list $t [pwl_at $diff_knots $t] [pwl_at $output_knots $t] [pwl_at $gate_knots $t] 2.0]
+        lappend rows [list $t [pwl_at $diff_knots $t] [pwl_at $output_knots $t] [pwl_at $gate_knots $t] 2.0 \
+            [pwl_at $il_knots $t] [pwl_at $pulse_knots $t] [pwl_at $rectifier_knots $t] \
+            [pwl_at $decision_knots $t]]
     }
     return $rows
 }
@@ -212,9 +227,26 @@ proc edges {args} {
     return $knots
 }
 
-set names {time diff output gate supply}
+set names {time diff output gate supply il pulse rectifier decision}
 set decisions {1.807e-6 2.0035e-6 22.002e-6}
 write_table [file join $here zcd_block_known.dat] $names [zcd_block_rows [edges {*}$decisions]]
+
+# the rectifier turns off 50 ns later, at -4.0 mA or -20 %
+write_table [file join $here zcd_block_late.dat] $names \
+    [zcd_block_rows [edges {*}$decisions] 1.9e-6 1.845e-6]
+
+# the rectifier turns off 150 ns early, at +8.0 mA or +40 %
+write_table [file join $here zcd_block_early.dat] $names \
+    [zcd_block_rows [edges {*}$decisions] 1.7e-6 1.695e-6]
+
+# ZC rises only after the rectifier has turned off
+write_table [file join $here zcd_block_unfired.dat] $names \
+    [zcd_block_rows [edges {*}$decisions] 1.85e-6 1.87e-6]
+
+# the pulse fires twice
+write_table [file join $here zcd_block_two_pulses.dat] $names \
+    [zcd_block_rows [edges {*}$decisions] 1.85e-6 1.845e-6 \
+        {0 0 0.499e-6 0 0.501e-6 2.0 3.0e-6 2.0 3.002e-6 0 20e-6 0 20.002e-6 2.0 47e-6 2.0}]
 
 # the pair's recovery pulse 54 to 91 ns after FULL, and 54 to 106 ns on the slow ramp
 write_table [file join $here zcd_block_recovery.dat] $names \
@@ -226,4 +258,8 @@ write_table [file join $here zcd_block_undecided.dat] $names \
 
 # a ZCD block table with one garbled value
 write_garbled [file join $here zcd_block_garbled.dat] $names [zcd_block_rows [edges {*}$decisions]] \
-    "4.7e-05 -0.002 2.0 nan 2.0"
+    "4.7e-05 -0.002 2.0 nan 2.0 -0.04 0 2.0 0"
+
+# a ZCD block table with a garbled inductor current
+write_garbled [file join $here zcd_block_garbled_current.dat] $names \
+    [zcd_block_rows [edges {*}$decisions]] "4.7e-05 -0.002 2.0 2.0 2.0 inf 0 2.0 0"
