@@ -16,7 +16,7 @@ Bugsip wake-up from the open-circuit voltage of the 10 uW source
 * LATCHES STARTED WRONG
 * Pulse latch set, one-shot latch done, bias-good delay run out, and the comparator's first stage
 * reading VIN below the set point.
-.ic v(xdut.xseq.q)={vout_start} v(xdut.xseq.qb)=0
+.ic v(xdut.dampb)={vout_start} v(xdut.damp)=0
 .ic v(xdut.xoneshot.q)={vout_start} v(xdut.xoneshot.qb)=0
 .ic v(xdut.xbias.good)={vout_start}
 .ic v(xdut.xcmp.first)={vout_start}

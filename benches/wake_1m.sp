@@ -15,7 +15,7 @@ Bugsip wake-up from the open-circuit voltage of the 1 mW source
 
 * LATCHES STARTED WRONG
 * Pulse latch set, one-shot latch done, and the clamp's first stage reading VIN below its trip.
-.ic v(xdut.xseq.q)={vout_start} v(xdut.xseq.qb)=0
+.ic v(xdut.dampb)={vout_start} v(xdut.damp)=0
 .ic v(xdut.xoneshot.q)={vout_start} v(xdut.xoneshot.qb)=0
 .ic v(xdut.xclamp.first)={vout_start}
 

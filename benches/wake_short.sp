@@ -5,7 +5,7 @@ Bugsip short wake-up above the input clamp, 1 mW source, set point 1.1 V
 .param vdd=1.5 vddt=1.08
 .param vsrc=2.0 rsrc=1k vref=1.1 vddt_field=0
 
-* VIN starts above both the clamp's trip and 5*VOUT/(5 + Ton) at VOUT 1.5 V
+* VIN starts above both the clamp's trip and T*VOUT/(T + Ton) at VOUT 1.5 V
 .param vin0={vref + 0.15}
 
 .include ip/bugsip.spice
@@ -14,7 +14,7 @@ Bugsip short wake-up above the input clamp, 1 mW source, set point 1.1 V
 
 * LATCHES STARTED WRONG
 * Pulse latch set, one-shot latch done, and the clamp's first stage reading VIN below its trip.
-.ic v(xdut.xseq.q)={vdd} v(xdut.xseq.qb)=0
+.ic v(xdut.dampb)={vdd} v(xdut.damp)=0
 .ic v(xdut.xoneshot.q)={vdd} v(xdut.xoneshot.qb)=0
 .ic v(xdut.xclamp.first)={vdd}
 

@@ -16,9 +16,10 @@ Xcmp VIN VREF cmp nb pb VOUT VSS vcomp
 Xclamp VIN VREF high p bgood nb pb PGND VOUT VSS clamp
 
 * PULSE
-Xseq cmp high done zc bgood p non pon zfull damp dampb VOUT VSS seq
+Xseq cmp high done zc tout bgood nb pb p non pon damp dampb VOUT VSS seq
 Xoneshot p done VOUT VSS oneshot
-Xzcd LX VOUT p zfull zc VOUT VSS zcd
+Xtimeout done tout VOUT VSS oneshot rlen=2700u  ; five times Ton, ends a rectifier phase that the ZCD has not
+Xzcd LX VOUT p pon zc VOUT VSS zcd
 Xdrivers non pon gn gp VOUT VSS drivers
 Xpower LX VIN gn gp damp dampb VOUT PGND VSS power
 
@@ -36,5 +37,6 @@ XC7 gp VSS cparasitic c=200f
 XC8 p VSS cparasitic c=40f
 XC9 pulse_t VSS cparasitic c=50f
 XC10 high VSS cparasitic c=20f
+XC11 tout VSS cparasitic c=10f
 
 .ends bugsip

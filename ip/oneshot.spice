@@ -1,4 +1,4 @@
-.subckt oneshot START DONE VDD VSS
+.subckt oneshot START DONE VDD VSS rlen=540u
 
 * START INPUT AND DONE LATCH
 * A NOR latch holds DONE until START falls. START low resets it and is dominant.
@@ -36,7 +36,7 @@ XMDRN drive enb VSS VSS sg13_hv_nmos w=2u l=0.45u ; discharges the divider
 * The varicap is kept well inside the kit's 9.8 um width limit, because at 9.74 um two of 30
 * mismatch samples at typical found no operating point. It is split into nine cells of Ny=1,
 * because the kit's model holds only up to Ny=1 and gets the well resistance wrong above it.
-XRT drive ramp VSS rppd w=1u l=540u ; 140 kohm, R*C*ln(4) near 1 us
+XRT drive ramp VSS rppd w=1u l={rlen} ; 140 kohm at 540 um, R*C*ln(4) near 1 us
 XCT ramp VSS cap_cmim w=40.8u l=40.8u ; 2.5 pF, half the timing capacitance
 XCV1 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
 XCV2 ramp VSS ramp VSS sg13_hv_svaricap w=8u l=0.7u Nx=5 Ny=1 ; 0.28 pF at 1 V, 0.29 pF at 2 V
