@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval wake {
     variable band 0.04
-    variable timeout_us 5.0
 }
 
 # values at sorted times, in one pass over the waveform
@@ -57,14 +56,29 @@ proc wake::settle_time {time vin vref band} {
     return [expr {$t0 + ($d0 - $band) * ($t1 - $t0) / ($d0 - $d1)}]
 }
 
+# delay of the timeout replica from its start to its DONE
+proc wake::timeout {time start done level} {
+    set starts [measure::crossings $time $start $level rise]
+    if {[llength $starts] == 0} {
+        error "the timeout replica was never started"
+    }
+    set begin [lindex $starts 0]
+    foreach rise [measure::crossings $time $done $level rise] {
+        if {$rise > $begin} {
+            return [expr {$rise - $begin}]
+        }
+    }
+    error "the timeout replica never ended"
+}
+
 proc wake::figures {columns} {
     variable band
-    variable timeout_us
 
-    measure::take $columns time vin il vout vref gate
+    measure::take $columns time vin il vout vref gate timeout_start timeout_done
 
     # switch-gate edges at half the final rail
     set level [expr {0.5 * [lindex $vout end]}]
+    set timeout_us [expr {1e6 * [wake::timeout $time $timeout_start $timeout_done $level]}]
     set rises [measure::crossings $time $gate $level rise]
     set falls [measure::crossings $time $gate $level fall]
 
@@ -117,6 +131,7 @@ proc wake::figures {columns} {
         pulses_above $above \
         pulses [llength $rises] \
         ton_max_us [expr {1e6 * $ton_max}] \
+        timeout_us $timeout_us \
         points_per_pulse [measure::points_per_pulse $time [lindex $rises 0] [lindex $rises end] \
             [expr {[llength $rises] - 1}]]]
 }

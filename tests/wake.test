@@ -49,8 +49,26 @@ test wake-cut {a pulse cut off by the end of the run is counted with the longest
 
 test wake-no-whole-pulse {a run whose only pulse never ends gives no on-time} -body {
     wake::figures [dict create time {0 1e-6 2e-6} vin {1.0 1.0 1.0} il {0 0 0} vout {2.0 2.0 2.0} \
-        vref {1.0 1.0 1.0} gate {0 2.0 2.0}]
+        vref {1.0 1.0 1.0} gate {0 2.0 2.0} timeout_start {0 2.0 2.0} timeout_done {0 0 2.0}]
 } -returnCodes error -match glob -result {no pulse ended*}
+
+# TIMEOUT OF THE RUN
+test wake-timeout {the timeout is the replica's own delay} -body {
+    near [dict get [wake_case wake_known.dat] timeout_us] 5.0 1e-6
+} -result 1
+
+test wake-timeout-short {a timeout of half the length raises the limit's count} -body {
+    set figures [wake_case wake_timeout_short.dat]
+    list [near [dict get $figures timeout_us] 2.5 1e-6] [dict get $figures pulses_above]
+} -result {1 3}
+
+test wake-timeout-long {a timeout of twice the length clears every pulse} -body {
+    dict get [wake_case wake_timeout_long.dat] pulses_above
+} -result 0
+
+test wake-timeout-stuck {a replica that never ends gives no figures} -body {
+    wake_case wake_timeout_stuck.dat
+} -returnCodes error -match glob -result {the timeout replica never ended*}
 
 # INPUT
 test wake-garbled {a garbled value fails the read} -body {

@@ -97,15 +97,14 @@ write_table [file join $here eff_no_hold.dat] [lrange $names 0 end-1] $rows
 # PULSE GROUPS
 # Pulses of 2 us. A pulse in a group starts 50 ns after the hold-off of the one before ends, 6 us
 # after its fall, and a new group starts 200 us after the last fall. The group sizes are given in
-# order. Pulses 5 to 24 are measured.
-proc group_rows {sizes} {
+# order. Pulses 5 to 24 are measured. Hold rises to its given level when the hold-off ends.
+proc group_rows {sizes {released 2}} {
     set rows {}
     set t 10e-6
     foreach size $sizes {
         for {set k 0} {$k < $size} {incr k} {
-            foreach {offset pulse hold} {
-                0 0 2 1e-9 2 0 2e-6 2 0 2.001e-6 0 0 7.999e-6 0 0 8e-6 0 2
-            } {
+            foreach {offset pulse hold} [list \
+                0 0 $released 1e-9 2 0 2e-6 2 0 2.001e-6 0 0 7.999e-6 0 0 8e-6 0 $released] {
                 lappend rows [list [expr {$t + $offset}] 0.5 20e-6 4.7e-6 2.0 4e-6 $pulse 0.5 0.5 $hold]
             }
             set t [expr {$t + 8.05e-6}]
@@ -118,6 +117,8 @@ proc group_rows {sizes} {
 
 # a group of four before the window, then one of three early in it
 write_table [file join $here eff_groups.dat] $names [group_rows {4 1 3 2 1 2 2 1 2 1 2 2 2 3}]
+# hold cut off at 45 % of the rail by the next pulse
+write_table [file join $here eff_groups_partial.dat] $names [group_rows {4 1 3 2 1 2 2 1 2 1 2 2 2 3} 0.9]
 # the group of three late in the window
 write_table [file join $here eff_groups_reversed.dat] $names [group_rows {4 2 1 2 2 1 2 1 2 3 1 2 3}]
 # a group of four that starts two pulses before the window
@@ -152,9 +153,10 @@ write_table [file join $here zcd_two_pulses.dat] {time il pulse gp zc vout} [lra
 
 # WAKE RUN
 # VOUT 2.0 V, set point 1.0 V. Four pulses with on-times of 1, 2, 0.5 and 1 us start at VIN 1.70,
-# 1.50, 1.75 and 1.20 V, so the first two lie above 5*VOUT/(5 + Ton) and the third does not. VIN
-# enters the 40 mV band near 494 us, drops below it at 600 us and is back inside for good at
-# 614.3 us. The inductor peaks at +52 mA in the second pulse and -31 mA after the fourth.
+# 1.50, 1.75 and 1.20 V, so with a 5 us timeout the first two lie above T*VOUT/(T + Ton) and the
+# third does not. VIN enters the 40 mV band near 494 us, drops below it at 600 us and is back
+# inside for good at 614.3 us. The inductor peaks at +52 mA in the second pulse and -31 mA after
+# the fourth.
 proc pwl_at {knots t} {
     foreach {t0 v0} [lrange $knots 0 end-2] {t1 v1} [lrange $knots 2 end] {
         if {$t >= $t0 && $t <= $t1} {
@@ -167,7 +169,8 @@ proc pwl_at {knots t} {
     error "time $t outside the knots"
 }
 
-proc wake_rows {vin_knots il_knots pulses stop} {
+# The timeout replica starts at 5 us and ends timeout later, or never for an empty timeout.
+proc wake_rows {vin_knots il_knots pulses stop {timeout 5e-6}} {
     set gate_knots {0 0}
     foreach {rise fall} $pulses {
         lappend gate_knots [expr {$rise - 0.5e-9}] 0 [expr {$rise + 0.5e-9}] 2.0
@@ -185,15 +188,27 @@ proc wake_rows {vin_knots il_knots pulses stop} {
             lappend times $t
         }
     }
+    set start_knots {0 0 4.9995e-6 0 5.0005e-6 2.0 20e-6 2.0 20.001e-6 0}
+    set done_knots {0 0}
+    if {$timeout ne {}} {
+        set end [expr {5e-6 + $timeout}]
+        lappend done_knots [expr {$end - 0.5e-9}] 0 [expr {$end + 0.5e-9}] 2.0 20.001e-6 2.0 20.002e-6 0
+    }
+    lappend start_knots $stop 0
+    lappend done_knots $stop 0
+    foreach {t v} [concat $start_knots $done_knots] {
+        lappend times $t
+    }
     set times [lsort -real -unique $times]
     set rows {}
     foreach t $times {
-        lappend rows [list $t [pwl_at $vin_knots $t] [pwl_at $il_knots $t] 2.0 1.0 [pwl_at $gate_knots $t]]
+        lappend rows [list $t [pwl_at $vin_knots $t] [pwl_at $il_knots $t] 2.0 1.0 [pwl_at $gate_knots $t] \
+            [pwl_at $start_knots $t] [pwl_at $done_knots $t]]
     }
     return $rows
 }
 
-set names {time vin il vout vref gate}
+set names {time vin il vout vref gate timeout_start timeout_done}
 set vin_knots {0 1.8 100e-6 1.70 200e-6 1.50 300e-6 1.75 400e-6 1.20 500e-6 1.03 600e-6 0.95
     700e-6 1.02 800e-6 0.99 900e-6 1.0}
 set pulses {100e-6 101e-6 200e-6 202e-6 300e-6 300.5e-6 400e-6 401e-6}
@@ -213,7 +228,15 @@ write_table [file join $here wake_unsettled.dat] $names $rows
 
 # a wake table with one garbled value
 write_garbled [file join $here wake_garbled.dat] $names [wake_rows $vin_knots $il_knots $pulses 900e-6] \
-    "0.00091 1.0 -nan 2.0 1.0 0"
+    "0.00091 1.0 -nan 2.0 1.0 0 0 0"
+
+# the timeout replica at half and twice 5 us, and one that never ends
+write_table [file join $here wake_timeout_short.dat] $names \
+    [wake_rows $vin_knots $il_knots $pulses 900e-6 2.5e-6]
+write_table [file join $here wake_timeout_long.dat] $names \
+    [wake_rows $vin_knots $il_knots $pulses 900e-6 10e-6]
+write_table [file join $here wake_timeout_stuck.dat] $names \
+    [wake_rows $vin_knots $il_knots $pulses 900e-6 {}]
 
 # ZCD BLOCK RUN
 # FULL is high from 1.5 to 2.0 us and from 10 us to the end at 47 us. V(LX)-V(VOUT) steps to
