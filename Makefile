@@ -46,7 +46,7 @@ wake:
 
 # crossings of the corner ranges, outside CI, at most two ngspice runs at a time
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_low_bcs,ff_cold_high,tt_wcs,tt_bcs,sf,fs
-BLOCK_BENCHES := startup oneshot drivers vcomp clamp lshift zcd_block idle
+BLOCK_BENCHES := startup oneshot drivers vcomp clamp timers lshift zcd_block idle
 SIM_CROSSINGS := signoff sim benches/crossings.toml
 
 crossings:

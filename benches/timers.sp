@@ -1,0 +1,135 @@
+Sequencer timers: on-time, timeout, hold-off and the margins they set against the clamp and testmode
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=2.0
+.include ip/bias.spice
+.include ip/vcomp.spice
+.include ip/clamp.spice
+.include ip/oneshot.spice
+.include ip/seq.spice
+
+* SUPPLIES
+* The sequencer has its own source, so the hold-off's charge is read apart.
+VSUP vdd 0 pwl 0 0 10u {vdd}
+VSEQ vdd vdd_seq 0
+XBIAS vdd 0 nb pb bgood bias
+XCMP vin vref cmp nb pb vdd 0 vcomp
+XCLAMP vinh vref high ph bgood nb pb pgnd vdd 0 clamp
+XSEQ cmp high done zc tout bgood nb pb p non pon damp dampb vdd_seq 0 seq
+XONESHOT p done vdd 0 oneshot
+XTIMEOUT done tout vdd 0 oneshot rlen=2700u
+RPGND pgnd 0 50m
+
+* SET POINT
+VREFS vrefs 0 1.1
+RREF vrefs vref 10k
+XCR vref 0 cap_cmim w=26u l=26u
+
+* COMPARATOR INPUT
+* VIN steps from 30 mV below the set point to 20 mV above it at 300 us and back at 350 us. With ZC
+* held low every rectifier phase runs to the timeout, and pulses repeat while the comparator is high.
+VDIFF vins vrefs pwl 0 -30m 300u -30m 300.1u 20m 350u 20m 350.1u -30m
+RIN vins vin 10k
+XCI vin 0 cap_cmim w=26u l=26u
+RZC zc 0 10k
+
+* CLAMP INPUT
+* The clamp sees its own input, ramped from 30 to 100 mV above the set point at 67 uV/us once the
+* pulses are over. Its P is held high, so the bleeder stays off.
+VHDIFF vinhs vrefs pwl 0 30m 550u 30m 1600u 100m
+RINH vinhs vinh 10k
+XCIH vinh 0 cap_cmim w=26u l=26u
+VP phs 0 {vdd}
+RP phs ph 1k
+
+* LOADS
+* The driver and damper inputs, the ZCD, the level shifter and the wire that P reaches in the macro.
+XLNP lnon non vdd vdd sg13_hv_pmos w=2u l=0.4u
+XLNN lnon non 0 0 sg13_hv_nmos w=1u l=0.45u
+XLPP lpon pon vdd vdd sg13_hv_pmos w=4u l=0.4u
+XLPN lpon pon 0 0 sg13_hv_nmos w=2u l=0.45u
+XLDP ldamp damp vdd vdd sg13_hv_pmos w=2u l=0.4u
+XLDN ldamp damp 0 0 sg13_hv_nmos w=1u l=0.45u
+XLBP ldampb dampb vdd vdd sg13_hv_pmos w=2u l=0.4u
+XLBN ldampb dampb 0 0 sg13_hv_nmos w=1u l=0.45u
+XC1 p 0 cparasitic c=60f
+XC2 done 0 cparasitic c=20f
+XC3 tout 0 cparasitic c=10f
+XC4 non 0 cparasitic c=20f
+XC5 pon 0 cparasitic c=40f
+XC6 cmp 0 cparasitic c=20f
+XC7 high 0 cparasitic c=20f
+XC8 zc 0 cparasitic c=30f
+
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16 rshunt=1e13
+.save v(p) v(done) v(tout) v(xseq.hold) v(pb) v(vinh) v(vref) v(high) v(vdd) i(VSEQ)
+
+.control
+tran 0.2u 1.65m 0 0.5u
+let rail = v(vdd)[length(v(vdd)) - 1]
+let half = rail / 2
+* The next pulse can clear the hold-off before hold reaches half the rail.
+let quarter = rail / 4
+
+* second pulse
+meas tran tprise when v(p)=$&half rise=2
+meas tran tdone when v(done)=$&half rise=2
+meas tran ttout when v(tout)=$&half rise=2
+meas tran tpfall when v(p)=$&half fall=2
+meas tran thold when v(xseq.hold)=$&quarter rise=1 from=$&tpfall
+let ton = tdone - tprise
+let timeout = ttout - tdone
+let holdoff = thold - tpfall
+
+* PB before and after P falls
+let before = tpfall - 50n
+let after = tpfall + 3u
+meas tran pbbefore find v(pb) at=$&before
+meas tran pbmin min v(pb) from=$&tpfall to=$&after
+
+* charge of the sequencer after the last pulse, with no pulse to follow
+meas tran tlast when v(p)=$&half fall=last
+let qfrom = tlast + 100n
+meas tran qhold integ i(VSEQ) from=$&qfrom to=540u
+
+* clamp trip
+meas tran thigh when v(high)=$&half rise=1 from=550u
+meas tran vinup find v(vinh) at=thigh
+meas tran vrefup find v(vref) at=thigh
+
+* S1 margin
+* A pulse must not start where the timeout rather than the ZCD would end it.
+let s1_level = timeout * rail / (timeout + ton)
+let s1_margin = (s1_level - vinup) * 1e3
+
+* testmode ceiling, 1 mA forced into VIN at VREF 0.5 V and 22 uH
+let vin_test = 0.5
+let toff = ton * vin_test / (rail - vin_test)
+let peak = vin_test * ton / 22u
+let period = peak * (ton + toff) / 2 / 1m
+let ceiling = (period - holdoff - ton - toff) * 1e6
+
+let ton_us = ton * 1e6
+let timeout_us = timeout * 1e6
+let timeout_ratio = timeout / ton
+let holdoff_us = holdoff * 1e6
+let trip_mv = (vinup - vrefup) * 1e3
+let period_us = period * 1e6
+let q_hold_pc = qhold * 1e12
+let pb_dip_mv = (pbbefore - pbmin) * 1e3
+echo "ton_us = $&ton_us"
+echo "timeout_us = $&timeout_us"
+echo "timeout_ratio = $&timeout_ratio"
+echo "holdoff_us = $&holdoff_us"
+echo "trip_mv_vref11 = $&trip_mv"
+echo "s1_margin_mv = $&s1_margin"
+echo "testmode_period_us = $&period_us"
+echo "ceiling_margin_us = $&ceiling"
+echo "q_hold_pc = $&q_hold_pc"
+echo "pb_dip_mv = $&pb_dip_mv"
+let points = length(time)
+echo "time_points = $&points"
+rusage trantime traniter
+.endc
+.end
