@@ -10,13 +10,16 @@ namespace eval eff {
     # A pulse that starts this soon after the hold-off ends was fired by a comparator that was
     # still high, so it belongs to the group of the pulse before it.
     variable chain_time 100e-9
+    # A chained pulse clears the hold-off as soon as hold passes its inverter's trip, which can lie
+    # below half the rail, so the hold-off's end is taken at a quarter of it.
+    variable hold_share 0.25
 }
 
 # largest number of pulses fired back to back, each as the previous one's hold-off ended
-proc eff::largest_group {time pulse hold level first last} {
+proc eff::largest_group {time pulse hold level hold_level first last} {
     variable chain_time
     set starts [measure::crossings $time $pulse $level rise]
-    set releases [measure::crossings $time $hold $level rise]
+    set releases [measure::crossings $time $hold $hold_level rise]
     # a group that starts before the window counts whole
     set largest 1
     set group 1
@@ -45,6 +48,7 @@ proc eff::figures {columns} {
     variable first_pulse
     variable last_pulse
     variable settle_time
+    variable hold_share
 
     measure::take $columns time vin isrc cin vout iout pulse lx vref hold
     set cin [lindex $cin 0]
@@ -89,7 +93,8 @@ proc eff::figures {columns} {
         pin_uw [expr {1e6 * $energy_in / $span}] \
         pulses [llength $starts] \
         pulse_rate_khz [expr {1e-3 * ($last_pulse - $first_pulse) / $span}] \
-        pulse_group [eff::largest_group $time $pulse $hold $level [expr {$first_pulse - 1}] [expr {$last_pulse - 2}]] \
+        pulse_group [eff::largest_group $time $pulse $hold $level \
+            [expr {$hold_share * [lindex $vout end]}] [expr {$first_pulse - 1}] [expr {$last_pulse - 2}]] \
         lx_settle_mv [expr {1e3 * $settle}] \
         points_per_pulse [measure::points_per_pulse $time $start $stop [expr {$last_pulse - $first_pulse}]]]
 }

@@ -93,6 +93,10 @@ test eff-group-early {a group of three early in the window} -body {
     dict get [eff_case eff_groups.dat] pulse_group
 } -result 3
 
+test eff-group-partial {a hold-off cut off below half the rail by the next pulse still chains} -body {
+    dict get [eff_case eff_groups_partial.dat] pulse_group
+} -result 3
+
 test eff-group-late {and late in it} -body {
     dict get [eff_case eff_groups_reversed.dat] pulse_group
 } -result 3
