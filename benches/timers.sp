@@ -11,7 +11,7 @@ Sequencer timers: on-time, timeout, hold-off and the margins they set against th
 
 * SUPPLIES
 * The sequencer has its own source, so the hold-off's charge is read apart.
-VSUP vdd 0 pwl 0 0 10u {vdd}
+VSUP vdd 0 pwl 0 0 20u {vdd}
 VSEQ vdd vdd_seq 0
 XBIAS vdd 0 nb pb bgood bias
 XCMP vin vref cmp nb pb vdd 0 vcomp
@@ -66,7 +66,7 @@ XC8 zc 0 cparasitic c=30f
 .save v(p) v(done) v(tout) v(xseq.hold) v(pb) v(vinh) v(vref) v(high) v(vdd) i(VSEQ)
 
 .control
-tran 0.2u 1.65m 0 0.5u
+tran 0.1u 1.65m 0 0.1u
 let rail = v(vdd)[length(v(vdd)) - 1]
 let half = rail / 2
 * The next pulse can clear the hold-off before hold reaches half the rail.
