@@ -22,10 +22,10 @@ XC4 NFOLD VSS cparasitic c=5f                       $ wire estimate
 XTP TAILP PB VDD VDD sg13_hv_pmos w=2.5u l=10u      $ 1.25 units, 25 nA
 XP1 PLEFT INM TAILP VDD sg13_hv_pmos w=8u l=8u      $ 64 um2 for a 0.8 mV pair sigma
 XP2 PRIGHT INP TAILP VDD sg13_hv_pmos w=8u l=8u     $ matches XP1
-XNA PLEFT PLEFT VSS VSS sg13_hv_nmos w=2u l=20u     $ 40 um2, the PMOS pair's offset at VREF 0.4 V
-XNB FIRST PLEFT VSS VSS sg13_hv_nmos w=2u l=20u     $ matches XNA
-XNC PRIGHT PRIGHT VSS VSS sg13_hv_nmos w=2u l=20u   $ 40 um2, the PMOS pair's offset at VREF 0.4 V
-XND PFOLD PRIGHT VSS VSS sg13_hv_nmos w=2u l=20u    $ matches XNC
+XNA PLEFT PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ long mirror, small offset share
+XNB FIRST PLEFT VSS VSS sg13_hv_nmos w=1u l=10u     $ matches XNA
+XNC PRIGHT PRIGHT VSS VSS sg13_hv_nmos w=1u l=10u   $ long mirror, small offset share
+XND PFOLD PRIGHT VSS VSS sg13_hv_nmos w=1u l=10u    $ matches XNC
 XPE PFOLD PFOLD VDD VDD sg13_hv_pmos w=1u l=10u     $ long mirror, small offset share
 XPF FIRST PFOLD VDD VDD sg13_hv_pmos w=1u l=10u     $ matches XPE
 XC5 TAILP VSS cparasitic c=5f                       $ wire estimate
