@@ -35,6 +35,40 @@ Bias and comparator
   cshunt that cured the same stop in the clamp bench made it 11 of 90 with trapezoidal
   integration (``signoff sim signoff/bugsip.toml vcomp_offset --corner typ``, 2026-12-22,
   schematic), so the bench keeps its options.
+- Third attempt at the offset: the doubled NMOS mirrors were built in together with the new
+  hold-off. Over the 30 samples of each set point the spread was -4.6 to +5.3 mV at VREF 0.4 V,
+  +-4.9 mV at 0.7 V and +-5.6 mV at 1.1 V, inside the 7.2 mV that the offset-margin rows take,
+  but 12 of the 90 samples stopped with every node NaN (Run cost). The fall delay for a 10 mV step
+  at typical went from 5.8 to 7.7 us to 7.6 to 9.0 us at VREF 0.4 V and from 3.5 to 5.0 us to 4.1
+  to 5.8 us at 0.7 and 1.1 V, and the hysteresis at the corners rose by 0.3 to 0.4 mV
+  (``signoff sim signoff/bugsip.toml vcomp_offset --corner typ --samples 30`` and ``signoff sim
+  benches/crossings.toml vcomp --corner slow,fast,tt_bcs,ff_cold_high``, 2026-12-23, schematic).
+  With the slower comparator, func_100u at fast fired groups of three (87.8 uW out) where the same
+  sequencer with the present comparator fires pairs, because the fast hold-off of 4.2 us is held
+  down by the testmode ceiling at slow, 2.5 V (``signoff sim signoff/bugsip.toml func_100u
+  --corner fast``, 2026-12-23, extracted core). The mirrors were taken out again. The offset at
+  VREF 0.4 V needs a hold-off whose spread from slow to fast is smaller than 3.8 times, or a
+  comparator whose delay does not grow with the cure.
+
+Start-up
+--------
+
+- The start-up figure was the last time the bias current was more than 10 % from its own final
+  value, so a bias that never started (1.9 fA with the start-up device's gate tied off) still
+  printed 152 us. The startup bench now judges the run against a window of 10 to 50 nA in one
+  unit, which covers the design's 13 nA (ss, 0 C) and 37 nA (ff, 85 C) with room for mismatch.
+  t_start_us is the time until the current is inside the window and stays within 10 % of its
+  final value. A run gives no figure if the current ends outside the window, or if BGOOD rises
+  before that time, never rises or falls again.
+- The figures at typical, slow and fast did not move at 1.5 and 2.5 V, and the row's worst is
+  107.8 us at slow (``signoff sim signoff/bugsip.toml startup --corner typ,slow,fast``, with and
+  without ``--at vdd=2.5``, 2026-12-23, schematic).
+- With the start-up device's gate tied to its source, the core stayed at 1.9 fA (slow) and 14 fA
+  (typical), and those runs gave no figure. At fast it started from leakage after 1,667 us at
+  1.5 V, which fails the 1 ms row. This slip is now a planted fault of the row.
+- At fast and 1.5 V, BGOOD rises only 1.4 us after the bias settles, because its delay runs from
+  the end of the start-up kick. The current also dips to about 5 nA after the first kick before it
+  settles, while BGOOD stays low.
 
 One-shot
 --------
@@ -148,9 +182,24 @@ Layout
 - Merging fingers changes PSP's fixed gate resistance, which the kit's cards add once per
   instance, and moved the extracted dead times by up to 0.44 ns at fast. Both ways meet the rows.
 - A resistor drawn at the wrong length, a smaller MIM and dummies with only their gate on a signal
-  net are all caught by LVS, so none of them can serve as the layout fault. The fault ties every
-  terminal of the ZCD pair's dummies to the decision node, which LVS drops and zcd_turn_off
-  catches at slow (-4.6 mV).
+  net are all caught by LVS, so none of them can serve as the layout fault. The first fault tied
+  every terminal of the ZCD pair's dummies to the decision node, which LVS drops, and zcd_turn_off
+  caught it at slow (-4.6 mV) only because its window of -3.4 to +5.7 mV assumed a 1 ohm
+  rectifier and the 10 uW slope at VOUT 2.0 V at every corner.
+- zcd_turn_off now judges the inductor current when the rectifier's gate rises, as a share of the
+  pulse's peak, on one 10 uW pulse run through the sequencer and one-shot schematics and the
+  extracted drivers, power stage and ZCD with VIN held at 0.5 V, so its window is the
+  specification's -15 to +25 % at every corner. The extracted core gives -0.16 % at typical,
+  -2.53 % at slow and +1.60 % at fast, with peaks of 22.1, 25.0 and 19.4 mA (``signoff sim
+  signoff/core.toml zcd_block --corner typ,slow,fast``, 2026-12-23, extracted). The dummies on the
+  decision node give -9.1, -10.2 and -8.4 %, so that fault is not caught and was removed.
+- Extraction gives capacitance only, so a missing strap or a long thin wire moves no figure. Only
+  the decision node's capacitance and the coupling from LX to the pair's gate move zcd_turn_off
+  much: 150 fF from the decision node to ground gives -19.6 %, and about 45 fF more coupling from
+  LX to the gate than the 24 fF drawn lets the pair's recovery outlast the 80 ns blanking, so the
+  rectifier turns off at +71 % (merged netlist edited by hand, typical). The drawn attempts at
+  such a slip either added too little (a zcb track beside the decision node, 1.5 fF) or broke
+  LVS, so the core has no planted layout fault yet.
 - The ZCD precharge switch was moved to the XA side after the layout was drawn, so layout/core.py
   follows it and LVS matches again.
 
@@ -199,6 +248,63 @@ Converter
 - At the slow corner with the set point at 1.1 V, each pulse takes about 22 mV from the input
   capacitor and the source gives back 0.19 mV/us, so pulses come about 120 us apart. Ten pulses of
   the short wake case cost 348 CPU-seconds, so the CI case stops when pulse 4 starts (108 s).
+
+Sequencer timers
+----------------
+
+The rectifier timeout is a second instance of the one-shot with its rppd resistor five times as
+long (2,700 um against Ton's 540 um). DONE starts it and resets it when the pulse ends, so it needs
+no bias and T/Ton follows the resistor ratio. The hold-off charges a 0.26 pF MIM from one of the
+comparator's own bias units after P falls, and trips through a PB-starved NMOS-input stage, an
+NB-starved PMOS-input stage and a plain inverter, so it follows the comparator's bias current and
+not the supply. While P is high the unit runs into a diode load, so its drain does not swing when P
+falls.
+
+The timer bench (``signoff sim signoff/bugsip.toml timers --corner typ,slow,fast --at
+vdd=1.5,2.5`` and ``signoff sim benches/crossings.toml timers --corner
+ff_cold_high,ss_hot_low,ff_hot_low,tt_bcs``, 2026-12-23, schematic) gave:
+
+=================  =======  =====  ========  ==============  ===============  ========
+Corner, VOUT       Ton, us  T/Ton  T_H, us   S1 margin, mV   Ceiling, us      q, pC
+=================  =======  =====  ========  ==============  ===============  ========
+typ, 1.5 V         0.987    4.99   9.27      92.2            5.86             0.58
+typ, 2.5 V         0.987    5.04   9.32      926             3.29             2.35
+slow, 1.5 V        1.127    4.97   15.92     96.0            4.03             0.57
+slow, 2.5 V        1.123    5.03   15.99     930             0.53             2.05
+fast, 1.5 V        0.859    5.01   4.15      81.0            7.13             0.70
+fast, 2.5 V        0.863    5.06   4.18      916             5.32             2.58
+ff_cold_high       1.001    5.05   10.46     932             2.53             4.43
+ss_hot_low         0.979    4.98   6.73      80.0            8.14             0.59
+ff_hot_low         1.007    5.00   5.89      80.3            9.88             0.79
+tt_bcs             0.842    5.03   6.51      508             3.11             0.93
+=================  =======  =====  ========  ==============  ===============  ========
+
+The S1 margin is T*VOUT/(T + Ton) less the clamp's trip at VREF 1.1 V, with the trip, T and Ton
+from the same run. The ceiling is the pulse period at 1 mA forced into VIN at VREF 0.5 V, worked
+out from the run's own Ton and VOUT, less the hold-off, Ton and toff. q is the charge the hold-off
+draws a pulse. PB moved by at most 0.2 mV when P fell.
+
+- A hold-off ended by a plain inverter followed the supply, 12.3 us at typical and 2.5 V against
+  10 us at 2.0 V, and burned 39 to 155 pC a pulse in the inverter on its slow ramp. The starved
+  stages hold T_H within 1 % from 1.5 to 2.5 V.
+- With a minimum NMOS input the trip fell from 0.57 V at slow to 0.40 V at fast, and T_H moved
+  5.0 times between them. A 0.5/8 um input brought this to 3.8 times.
+- A 0.39 pF C_H (10 us at typical) failed the testmode ceiling at slow and 2.5 V by 2.4 us, so
+  C_H is 0.26 pF and the ceiling holds there by 0.53 us. The fast hold-off of 4.2 us is then only
+  a little above the old 3.6 us.
+- In a chained pulse HOLD reaches only about half the rail before the next pulse clears it, so the
+  converter runs take the hold-off's end where HOLD crosses a quarter of the rail.
+- With a 0.5 us maximum step, one timer run at typical and 2.5 V ended a rectifier phase 0.47 us
+  before the timeout with no edge on TOUT. We did not find the cause. The bench runs at 0.1 us,
+  where every run was clean, and with its supply ramped over 20 us, because a 10 us ramp stopped
+  the tt_bcs run with every node NaN.
+- Converter runs on the new sequencer with the present comparator (``signoff sim
+  signoff/bugsip.toml BENCH --corner C``, 2026-12-23, extracted core) fired at most pairs at 1 mW and 100 uW, where CI at e4d4ab9 had
+  groups of three at fast: eff_1m 95.23 % and 4.34 mV at typical, 95.14 % and 6.21 mV at fast
+  (was 11.1 mV), func_100u 92.0 uW at fast (was 86.6 uW). func_8u at typical still fires groups
+  of three (four before), because at 8 and 10 uW one pulse's VIN step (about 2.3 mV) is below the
+  comparator's hysteresis (2.9 to 3.4 mV), and the fall delay after a pair there (24 us at
+  typical) is above any hold-off the testmode ceiling allows.
 
 Input clamp
 -----------
@@ -388,6 +494,11 @@ so the CPU times read high).
   A first version with a minimum PON inverter delayed the rectifier's turn-off by 0.24 ns and cost
   up to 0.08 point at 8 to 10 uW, so the shared inverter is doubled. The zcd_current samples, the
   full wake runs and the option check were not run on it.
+- The leaner sequencer is now built in, with the timers of the next section. The blanking delay
+  takes DONE's inverse directly, P comes from the latch through one inverter, the latch nodes drive
+  the damping buffers, one doubled inverter drives PON and the ZCD's FULL, an AOI21 of ZC and
+  blanking or the timeout ends the rectifier phase, and NON = NOR2(QB, DONE). The idle power was
+  409.9 nW before and after (``signoff sim signoff/bugsip.toml idle``, 2026-12-23).
 
 We then found why the looser runs stop (hand runs with ngspice's ``set ngdebug``, 2026-12-23). In
 every stop we looked at, the solution itself had become NaN: a 4-pulse eff_1m run at typical with
