@@ -72,12 +72,20 @@ XCP1 cmpn cmpi voutp voutp sg13_hv_pmos w=2u l=0.4u
 XCN1 cmpn cmpi 0 0 sg13_hv_nmos w=1u l=0.45u
 XCP2 cmp cmpn voutp voutp sg13_hv_pmos w=2u l=0.4u
 XCN2 cmp cmpn 0 0 sg13_hv_nmos w=1u l=0.45u
-RBG bgood voutp 10k
+* BGOOD starts low, so the operating point has the pulse latch held in reset.
+VBG bgood 0 pwl(0 0 0.3u 0 0.4u {vdd})
 RHI high 0 10k
 
-XSEQ cmp high done zcp bgood p non pon zfull damp dampb voutp 0 seq
+* The hold-off's bias unit takes PB and NB from one 20 nA unit each.
+IPB pb 0 20n
+XPBD pb pb voutp voutp sg13_hv_pmos w=2u l=10u
+INB voutp nb 20n
+XNBD nb nb 0 0 sg13_hv_nmos w=2u l=4u
+
+XSEQ cmp high done zcp tout bgood nb pb p non pon damp dampb voutp 0 seq
 XONE p done voutp 0 oneshot
-XZCD lxp voutp p zfull zcp voutp 0 zcd
+XTOUT done tout voutp 0 oneshot rlen=2700u
+XZCD lxp voutp p pon zcp voutp 0 zcd
 XDRV non pon gn gp voutp 0 drivers
 XPWR lxp vin gn gp damp dampb voutp pgnd 0 power
 
@@ -93,8 +101,8 @@ XW8 p 0 cparasitic c=40f
 
 * The pulse latch has two stable states with the comparator low, so the operating point is
 * pointed at the idle one.
-.nodeset v(xseq.q)=0 v(xseq.qb)={vdd} v(p)=0 v(non)=0 v(pon)=0 v(gn)=0 v(gp)={vdd}
-+ v(damp)={vdd} v(dampb)=0
+.nodeset v(p)=0 v(non)=0 v(pon)=0 v(gn)=0 v(gp)={vdd}
++ v(damp)={vdd} v(dampb)=0 v(xseq.ch)={vdd} v(xseq.trip)=0 v(xseq.hold)={vdd}
 
 * The one-shot's varicap leaves inner nodes without a DC path, as in the one-shot bench.
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13

@@ -11,7 +11,8 @@ Between pulses only a 20 nA peaking bias source, the VIN comparator and the inpu
 current. The one-shot and the zero-crossing comparator are switched on for the 1 to 4 us of each
 pulse, so the idle floor of the controller stays near 0.4 uW. The input clamp holds off pulses
 while VIN is about 60 mV above the set point and bleeds VIN down, so no pulse starts where VIN is
-so close to VOUT that the rectifier current would not fall before the 5 us timeout.
+so close to VOUT that the rectifier current would not fall before the timeout of about five times
+Ton.
 
 ```
               VIN ──┬──────────────── L 22 uH ──────────┬── LX
@@ -31,8 +32,8 @@ so close to VOUT that the rectifier current would not fall before the 5 us timeo
 | bias | ip/bias.spice | Self-biased peaking current source with start-up and a bias-good output |
 | vcomp | ip/vcomp.spice | VIN against VREF, complementary input pairs, continuous time |
 | clamp | ip/clamp.spice | Second VIN comparator skewed 53 to 73 mV above VREF, with a current-limited bleeder from VIN to PGND |
-| oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor into a MIM capacitor and a gate-oxide varicap in parallel, biased only while timing |
-| seq | ip/seq.spice | Level trigger with 6 us hold-off, pulse latch, 80 ns ZCD blanking, 5 us rectifier timeout, bias-good reset |
+| oneshot | ip/oneshot.spice | Ton of about 1 us from an rppd resistor into a MIM capacitor and a gate-oxide varicap in parallel, biased only while timing; a second instance with five times the resistor is the rectifier timeout |
+| seq | ip/seq.spice | Level trigger with a hold-off timed by a comparator bias unit (4.2 to 16 us over the corners), pulse latch, 80 ns ZCD blanking, end of the rectifier phase on the ZCD or the timeout, bias-good reset |
 | drivers | ip/drivers.spice | Tapered gate drivers with break-before-make |
 | power | ip/power.spice | NMOS switch, PMOS rectifier and LX-to-VIN damping switch |
 | zcd | ip/zcd.spice | LX against VOUT during the rectifier phase, biased only during the pulse |
