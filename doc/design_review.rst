@@ -68,7 +68,8 @@ Findings
        the pulse. Its trip point is advanced by a built-in offset.
      - ``zcd`` prints ``il_off_pct`` over 30 mismatch samples and ``loop_delay_ns`` beside it. Met
        in CI at typical on the extracted core, -14.6 to +13.9 % at 3 sigma against -15 to +25 %
-       (-8.1 to +13.3 % on the schematic before the layout), so the low end has little margin.
+       (-8.1 to +13.3 % on the schematic before the layout). In CI on 2026-12-23, measured on the
+       second pulse, -10.7 to +11.9 %.
    * - R6
      - A one-shot starved by the peaking source's current spreads Ton from 0.5 to 1.8 us. At 1.8 us
        a 1 mW pulse drops VIN by 48 mV at the slow corner.
@@ -267,8 +268,10 @@ review (U1 to U3, V2 to V4 and W1) follow in the next section.
        time of ``make test``. With trtol 7 a converter run took 83,125 to 115,795 points on the
        working tree (2026-12-23) against 159,287 to 206,646 in CI at e03a482. With trtol 3, CI at
        e4d4ab9 (2026-12-23) took 110,269 to 150,884 points a run and 260 CPU-minutes for ``make
-       test`` against 369. Still above 3 minutes a run and 120 CPU-minutes in all, which the
-       pending list records.
+       test`` against 369. In CI on 2026-12-23, with the new sequencer and timeout, 105,364 to
+       144,857 points a run and 273 CPU-minutes. Still above 3 minutes a run and 120 CPU-minutes
+       in all, which the pending list records. The stops of looser runs come from a diverged
+       Newton iterate that leaves every node NaN (design notes, Run cost).
    * - W2
      - ``resume`` after a run that reached tstop or aborted starts again from t = 0 over the data,
        and a ``stop when`` stops the run again while its condition holds.
@@ -408,7 +411,7 @@ found X1 to X6.
      - The start-up figure needs the final current inside 10 to 50 nA and BGOOD rising after the
        current settles. A planted fault ties the start-up device's gate to its source.
      - tests/startup.test (21 tests). bias_startup met at the three corners (2026-12-23); the
-       fault gave no figure at typical and slow and 1,667 us at fast. The faults check runs in CI.
+       fault gave no figure at typical and slow and 1,667 us at fast, and the faults check passed on it in CI (2026-12-23).
    * - U3
      - The layout fault was caught at slow only, by a window that assumed a 1 ohm rectifier and
        the 10 uW slope at VOUT 2.0 V.

@@ -60,8 +60,8 @@ macro in this version.
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit e4d4ab9 (2026-12-23, `.ci/run`,
-44 minutes on 8 cores, `make test` 260 CPU-minutes). The converter benches simulate the extracted
+The figures come from `signoff run` in CI on a clean clone of commit 6fd0060 (2026-12-23, `.ci/run`,
+36 minutes on 8 cores, `make test` 273 CPU-minutes). The converter benches simulate the extracted
 core (power stage, drivers and ZCD, from Magic with parallel fingers merged) together with the other
 blocks as schematic, which signoff lists as "on the schematic" because not every block is drawn. The
 dead-time rows run the extracted drivers into the extracted power stage alone. Every other row is
@@ -72,16 +72,16 @@ corner, eff_10u and eff_1m the slow and fast ones), and the regulation rows at t
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 87.7 % | 89.8 % | 80.5 % | extracted core | met |
-| eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.1 % | 94.6 % | 95.2 % | extracted core | met |
-| eff_10u_stretch | at least 70 %, typical | 87.7 % | | | extracted core | met |
+| eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 88.4 % | 90.3 % | 81.5 % | extracted core | met |
+| eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.2 % | 94.7 % | 95.3 % | extracted core | met |
+| eff_10u_stretch | at least 70 %, typical | 88.4 % | | | extracted core | met |
 | p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
-| vin_reg_10u, VIN from the set point | at most 40 mV | 4.9 mV | 2.6 mV | 5.8 mV | extracted core | met |
-| vin_reg_1m | at most 40 mV | 11.5 mV | 9.7 mV | 11.1 mV | extracted core | met |
-| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -11.4 to +14.2 % | | | extracted core | met |
+| vin_reg_10u, VIN from the set point | at most 40 mV | 4.8 mV | 2.6 mV | 3.6 mV | extracted core | met |
+| vin_reg_1m | at most 40 mV | 4.3 mV | 9.7 mV | 6.2 mV | extracted core | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -10.7 to +11.9 % | | | extracted core | met |
 | bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | schematic | met |
-| function_typ, net power out at 8 uW in | at least 4.4 uW | 6.8 uW | | | extracted core | met |
-| function, net power out at 100 uW in | at least 55 uW | 93.8 uW | 92.8 uW | 86.6 uW | extracted core | met |
+| function_typ, net power out at 8 uW in | at least 4.4 uW | 6.6 uW | | | extracted core | met |
+| function, net power out at 100 uW in | at least 55 uW | 94.1 uW | 92.8 uW | 92.0 uW | extracted core | met |
 | model_agreement | at most 3 points | | | | | model not built |
 | testmode, logic_bench, logic_reset, flow rows | | | | | | test logic not built |
 
@@ -94,40 +94,44 @@ Rows of the project's own configuration:
 | dead_time_on / dead_time_off | 2 to 10 ns | 4.80 / 4.87 ns | 8.58 / 9.08 ns | 3.51 / 3.19 ns | extracted | met |
 | dead time mismatch, 30 samples, 3 sigma (on / off) | 2 to 10 ns | 4.70 to 4.92 / 4.74 to 4.99 ns | | | extracted | met |
 | lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
-| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.9 / 11.5 mV | 2.6 / 9.7 mV | 5.8 / 11.1 mV | extracted core | met |
-| vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses |
+| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 4.3 mV | 2.6 / 9.7 mV | 3.6 / 6.2 mV | extracted core | met |
+| vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses (third attempt in the design notes) |
 | clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 63.1 / 60.8 mV | 60.7 / 52.9 mV | 73.2 / 71.2 mV | schematic | met |
-| clamp trip below 5*VOUT/(5 + 1.2) (0.4 / 1.1 V) | at least 0 | 1150 / 452 mV | 749 / 56.8 mV | 1543 / 845 mV | schematic | met |
+| clamp trip below T*VOUT/(T + Ton) (0.4 / 1.1 V) | at least 0 | 1205 / 507 mV | 788 / 96.1 mV | 1613 / 915 mV | schematic | met |
 | clamp trip, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 40 mV | 59.4 / 57.0 mV | 55.6 / 46.4 mV | 69.9 / 67.8 mV | schematic | met |
-| clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1147 / 449 mV | 744 / 50.8 mV | 1540 / 842 mV | schematic | met |
-| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 77.4 us / 56.3 mA / 0 | | extracted core | met |
+| clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1190 / 492 mV | | | schematic | met |
+| wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 76.2 us / 56.3 mA / 0 | | extracted core | met |
+| timer_s1, T*VOUT/(T + Ton) less the clamp's trip at VREF 1.1 V, VOUT 1.5 / 2.5 V | at least 0 | 92.2 / 926 mV | 96.0 / 930 mV | 81.0 / 916 mV | schematic | met |
+| timer_ceiling, testmode period less hold-off + Ton + toff, VOUT 1.5 / 2.5 V | at least 0 | 5.86 / 3.30 us | 4.03 / 0.53 us | 7.13 / 5.32 us | schematic | met |
+| timeout_ratio, T/Ton, VOUT 1.5 / 2.5 V | 4.5 to 5.5 | 4.99 / 5.04 | 4.97 / 5.03 | 5.01 / 5.06 | schematic | met |
+| pulse_group_1m / pulse_group_100u, largest group fired back to back | at most 2 | 1 / 2 | 1 / 1 | 2 / 2 | extracted core | met |
 
-The clamp's nominal rows and its mismatch rows at typical come from the CI run above. The
-mismatch figures at slow and fast come from `signoff sim` runs of the clamp bench on commit 1d3a50e
-(2026-12-22, schematic), because CI samples mismatch at the typical corner only. The design notes
-give the runs.
+The clamp's nominal rows and its mismatch rows at typical come from the CI run above; the slow and
+fast mismatch figures of the clamp's trip come from `signoff sim` runs on commit 1d3a50e
+(2026-12-22, schematic) and were not rerun with the new timeout. The design notes give the runs.
 
 The core's own configuration (signoff/core.toml, kind analog) ends in SIGNOFF PASS in the same CI
 run: DRC and LVS clean on power, drivers and zcd, the dead times and LX damping on the extracted
-drivers and power stage, zcd_turn_off on the extracted ZCD (0.44 mV typical, -1.80 mV slow, 0.96 mV
-fast against -3.4 to +5.7 mV), and the layout fault (tests/faults/zcd_dummies_on_y.patch) caught by
-zcd_turn_off at slow. The one-shot's planted fault (tests/faults/oneshot_rhigh.patch) makes the ton
-row fail, and the faults check passes on it.
+drivers and power stage, and zcd_turn_off, the inductor current at the rectifier's turn-off as a
+share of the peak on one 10 uW pulse through the extracted core (-0.13 % typical, -2.48 % slow,
++1.60 % fast against -15 to +25 %, `signoff sim signoff/core.toml zcd_block`, 2026-12-23). The core
+has no planted layout fault at present (pending list). The planted faults of the macro, the
+one-shot's resistor (tests/faults/oneshot_rhigh.patch) and the bias start-up device's gate tied to
+its source (tests/faults/bias_startup_gate.patch), make the ton and bias_startup rows fail, and the
+faults check passes on both.
 
-The full wake runs (`make wake`, 2026-12-22, schematic core) met every row at the three corners:
-wake_10u settles in 326 to 413 us with at most 28.4 mA, wake_1m in 339 to 446 us with at most
-54.3 mA and no pulse above 5*VOUT/(5 + Ton). They ran with the XSPICE pulse counter and trtol 7,
-before the control-language pulse stop and the split varicap, and have not been rerun. The crossings of the corner ranges are in
-doc/crossings.rst.
+The rectifier timeout is a second one-shot at five times Ton's resistor and the hold-off is timed
+by one of the comparator's bias units (design notes, Sequencer timers). eff_10u and func_8u are not
+held to pairs, because at 8 and 10 uW one pulse's VIN step is below the comparator's hysteresis:
+their runs fired groups of up to 2 and 3. The full wake runs (`make wake`) and the crossings
+(`make crossings`, doc/crossings.rst) were not rerun on the new sequencer.
 
-A converter run took 110,269 to 150,884 time points and 715 to 1,086 s of CPU in this CI run,
-against the 3 minutes it should take, and a zcd sample 15,795 to 16,342 points and up to 159 s
-against 30 s. `make test` took 260 CPU-minutes against 120, down from 369 in the CI run of
-e03a482. The saving comes from the control-language pulse stop, which lets the fixture set trtol 3
-where the XSPICE counter forced 1, and from the split efficiency rows, which run the typical corner
-once. trtol 7 took about half the points but stopped 2 of 44 runs with "timestep too small".
-`make options` put every figure of the adopted options within its tolerance of the tight ones
-(design notes, Option check). signoff/pending lists this and everything else that is still open.
+A converter run took 105,364 to 144,857 time points and 623 to 826 s of CPU in this CI run, against
+the 3 minutes it should take, and a zcd sample about 11,500 points and up to 95 s against 30 s
+(the zcd runs now stop after the second pulse, which is the one measured). `make test` took 273
+CPU-minutes against 120. The design notes (Run cost) give why looser solver options stop some runs:
+a diverged Newton iterate leaves every node NaN, and the kit's Verilog-A models never recover from
+it. signoff/pending lists this and everything else that is still open.
 
 ## Views
 
