@@ -528,7 +528,7 @@ option removes the mechanism, so a looser option can only be adopted on the evid
 and the converter runs keep reltol 1e-4 and trtol 3.
 
 In CI on 2026-12-23, with the new sequencer, the timeout one-shot and the zcd runs stopped after
-their second pulse, a converter run took 105,364 to 144,857 points and 623 to 826 s, a zcd sample
+their second pulse, a converter run took 105,364 to 144,857 points and 623 to 853 s, a zcd sample
 about 11,500 points and up to 95 s (16,000 points and 159 s before), and ``make test`` 273
 CPU-minutes in 36 minutes on 8 cores. The timer bench added six block runs, and the timeout
 one-shot about 40 devices to every converter run.

@@ -126,7 +126,7 @@ held to pairs, because at 8 and 10 uW one pulse's VIN step is below the comparat
 their runs fired groups of up to 2 and 3. The full wake runs (`make wake`) and the crossings
 (`make crossings`, doc/crossings.rst) were not rerun on the new sequencer.
 
-A converter run took 105,364 to 144,857 time points and 623 to 826 s of CPU in this CI run, against
+A converter run took 105,364 to 144,857 time points and 623 to 853 s of CPU in this CI run, against
 the 3 minutes it should take, and a zcd sample about 11,500 points and up to 95 s against 30 s
 (the zcd runs now stop after the second pulse, which is the one measured). `make test` took 273
 CPU-minutes against 120. The design notes (Run cost) give why looser solver options stop some runs:
