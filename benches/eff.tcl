@@ -4,8 +4,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval eff {
-    variable first_pulse 5
-    variable last_pulse 25
+    variable first_pulse 3
+    variable last_pulse 23
     variable settle_time 1e-6
     # A pulse that starts this soon after the hold-off ends was fired by a comparator that was
     # still high, so it belongs to the group of the pulse before it.

@@ -19,6 +19,14 @@ Cin vin_c 0 4.7u
 * KLU solves the same points as the default sparse solver in about 14 % less CPU.
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16 klu trtol=3
 
+* LOOSE WINDOWS
+* benches/pulse_stop.spice runs the three logic cascades of each pulse at reltol 3e-3 and trtol 7,
+* for 15, 22 and 12 ns from their first logic edge, and everything else at the tight options
+* above, which it sets again from these values.
+.csparam tight_reltol=1e-4 tight_trtol=3
+.csparam loose_reltol=3e-3 loose_trtol=7
+.csparam window_start=15n window_done=22n window_zc=12n
+
 * INDUCTOR
 * The energy drawn from the input node is the source's energy less what the input capacitor
 * stores. Zero-volt ammeters at this node stalled the solver, so there are none.
@@ -54,7 +62,7 @@ Rtdo tdo 0 1meg
 * PULSE STOP
 * benches/pulse_stop.spice ends a run when pulse number stop_pulse starts, so no run simulates more
 * pulses than its figures use. A deck sets tstop, and stop_pulse 0 runs it to tstop.
-.param stop_pulse=26
+.param stop_pulse=24
 .csparam stop_pulse={stop_pulse}
 .csparam run_end={tstop}
 .csparam pulse_high={0.6 * vdd}

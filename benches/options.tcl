@@ -10,6 +10,13 @@ namespace eval options {
         oneshot.sp {.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13}
         vcomp.sp {.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17}
     }
+    # The reference runs at the tight options throughout, so its loose windows are tight too.
+    variable reference_parameters {
+        fixture.spice {
+            tight_reltol {.csparam tight_reltol=1e-4 tight_trtol=1}
+            loose_reltol {.csparam loose_reltol=1e-4 loose_trtol=1}
+        }
+    }
     variable reference_steps {
         eff_10u 1u
         func_8u 1u
@@ -323,6 +330,14 @@ proc options::is_option {line} {
     regexp -nocase {^\s*\.opt(ions?)?(\s|$)} $line
 }
 
+# first name that a .csparam line sets, or nothing
+proc options::parameter_name {line} {
+    if {[regexp -nocase {^\s*\.csparam\s+([A-Za-z_]\w*)\s*=} $line -> name]} {
+        return $name
+    }
+    return {}
+}
+
 proc options::is_tran {line} {
     regexp -nocase {^\s*\.tran(\s|$)} $line
 }
@@ -387,6 +402,7 @@ proc options::write_text {path text} {
 # other .option line is left out of the copy.
 proc options::copy_deck {source target_folder include_folder step notes_name copied_name} {
     variable reference_options
+    variable reference_parameters
     upvar 1 $notes_name notes $copied_name copied
     set tail [file tail $source]
     if {$tail in $copied} return
@@ -396,6 +412,7 @@ proc options::copy_deck {source target_folder include_folder step notes_name cop
     set result {}
     set options_found 0
     set trans_found 0
+    set parameters_found {}
     set previous {}
     foreach line $lines {
         if {[regexp {^\s*\+} $line] && ([options::is_option $previous] || [options::is_tran $previous])} {
@@ -416,6 +433,12 @@ proc options::copy_deck {source target_folder include_folder step notes_name cop
             }
             continue
         }
+        set name [options::parameter_name $line]
+        if {$name ne {} && [dict exists $reference_parameters $tail $name]} {
+            lappend parameters_found $name
+            lappend result [dict get $reference_parameters $tail $name]
+            continue
+        }
         if {[options::is_tran $line] && $step ne {}} {
             incr trans_found
             lappend result [options::set_max_step $line $step]
@@ -425,6 +448,13 @@ proc options::copy_deck {source target_folder include_folder step notes_name cop
     }
     if {[dict exists $reference_options $tail] && $options_found != 1} {
         error "$source has $options_found .option lines, the reference replaces exactly one"
+    }
+    if {[dict exists $reference_parameters $tail]} {
+        foreach name [dict keys [dict get $reference_parameters $tail]] {
+            if {[llength [lsearch -all -exact $parameters_found $name]] != 1} {
+                error "$source sets $name [llength [lsearch -all -exact $parameters_found $name]] times, the reference replaces exactly one line"
+            }
+        }
     }
     if {$step ne {} && $trans_found != 1} {
         error "$source has $trans_found .tran lines, the reference rewrites exactly one"

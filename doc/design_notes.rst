@@ -533,6 +533,39 @@ about 11,500 points and up to 95 s (16,000 points and 159 s before), and ``make 
 CPU-minutes in 36 minutes on 8 cores. The timer bench added six block runs, and the timeout
 one-shot about 40 devices to every converter run.
 
+We then looked at where the looser options stop, on 14 six-pulse copies of the CI converter runs
+(eff_10u, eff_1m, func_100u, func_8u at every corner and supply of CI, reltol 1e-3, trtol 3,
+hand runs, 2026-12-23, extracted core). Seven of the 14 stopped, and every stop came as a
+comparator or timer tripped on a slow ramp: the bias core's BGOOD trigger in the uic start, the
+VIN comparator rising and falling, the one-shot's comparator at the end of Ton and the hold-off's
+starved stage. With a capacitor in place of the one-shot's varicap, seven of 14 stopped as well,
+so the varicap is not the cause. Held at fixed voltages in an operating point, the kit's MOS,
+resistor and varicap models return a finite current up to about 30 kV between terminals and fail
+beyond, so a stop needs a Newton iterate tens of kilovolts out. Such an iterate comes from a step
+that crosses a high-gain node's trip: the node's only conductance is its capacitance over the
+step, and without voltage limiting in the models one Newton update throws it far out.
+
+- The fast logic cascades, where most points lie, start only once such a trip has happened. The
+  pulse stop now pauses at each cascade's first logic edge (the sequencer's SET, the one-shot's
+  SET, ZC), runs it at reltol 1e-3 and trtol 7 for 15, 22 and 12 ns, and runs everything else at
+  reltol 1e-4 and trtol 3. No window opens while BGOOD is low. All 28 six-pulse copies (two window
+  sets) ran through.
+- ngspice reads a comparison inside ``let`` as an output redirection (``let a = b > c`` writes a
+  file named c), so the control code compares with gt, lt and ge. A vector substituted with ``$&``
+  keeps six digits, so a window's end is checked to 1e-5 of the time, and the first pause comes
+  after the first point, because a vector of one point cannot be indexed. ``option maxstep`` is
+  taken without a message and has no effect, so the maximum step cannot change within a run.
+- Full runs with the windows (``signoff sim signoff/bugsip.toml`` of eff_1m and eff_10u,
+  2026-12-23, extracted core) gave the CI figures of 6fd0060 to 0.003 point, 0.0004 mV and 0.01 %
+  of the pulse rate, both read by the same script, in 0.56 to 0.65 of the points at 1 mW and 0.67
+  to 0.76 at 10 uW, where the 1 us maximum step between pulses keeps about 1,000 points a pulse.
+- A pulse's points at 1 mW and typical (six-pulse copy with every node saved) fell from 4,798 to
+  2,722: the three cascades take about 1,250, the hold-off's end and the VIN comparator's fall
+  about 440, its rise about 200, and the ramps and rest the remainder.
+- The figures of the CI runs of 6fd0060 did not move by more than 0.03 point or 0.3 mV when read
+  over pulses 3 to 23 instead of 5 to 25 (the largest, vin_err_mv of eff_1m at slow and 1.5 V,
+  9.65 against 9.92 mV), so the runs now stop as pulse 24 starts.
+
 Option check
 ------------
 

@@ -40,13 +40,13 @@ test eff-known {80 % from constant powers} -body {
     near [dict get [eff_case eff_known.dat] eff_pct] 80.0 0.1
 } -result 1
 
-test eff-power {8 uW out over the window of pulses 5 to 25} -body {
+test eff-power {8 uW out over the window of pulses 3 to 23} -body {
     near [dict get [eff_case eff_known.dat] pout_uw] 8.0 0.01
 } -result 1
 
 test eff-capacitor {energy drawn from the input capacitor alone} -body {
-    set start 4.10005e-3
-    set stop 24.10005e-3
+    set start 2.10005e-3
+    set stop 22.10005e-3
     set high [expr {0.6 - 0.1 * $start / 30e-3}]
     set low [expr {0.6 - 0.1 * $stop / 30e-3}]
     set expected [expr {100.0 * 8e-6 * ($stop - $start) / (0.5 * 4.7e-6 * ($high * $high - $low * $low))}]
@@ -109,7 +109,7 @@ test eff-no-hold {a table without the hold-off's node gives no figure} -body {
     eff_case eff_no_hold.dat
 } -returnCodes error -match glob -result {*has no vector hold*}
 
-test eff-few-pulses {a run with fewer than 25 pulses gives no figure} -body {
+test eff-few-pulses {a run with fewer than 23 pulses gives no figure} -body {
     eff_case eff_few_pulses.dat
 } -returnCodes error -match glob -result {only 20 pulses fired*}
 

@@ -156,6 +156,50 @@ test where {run folders named as signoff prints them} -body {
     }
 } -result {typ {typ vdd=2.0} {typ sample 17} {slow vdd=1.5} ss_hot_low {}}
 
+# LOOSE WINDOWS
+test parameter-name {the first name a .csparam line sets} -body {
+    lmap line {
+        {.csparam loose_reltol=1e-3 loose_trtol=7}
+        {  .CSPARAM window_start = 15n}
+        {.param loose_reltol=1e-3}
+        {* .csparam loose_reltol=1e-3}
+        {.csparam}
+    } {options::parameter_name $line}
+} -result {loose_reltol window_start {} {} {}}
+
+test reference-windows {the reference copy of the fixture keeps its windows tight} -body {
+    set source [file join [::tcltest::temporaryDirectory] fixture.spice]
+    set channel [open $source w]
+    puts $channel ".option method=gear reltol=1e-4 trtol=3"
+    puts $channel ".csparam tight_reltol=1e-4 tight_trtol=3"
+    puts $channel ".csparam loose_reltol=1e-3 loose_trtol=7"
+    puts $channel ".csparam window_start=15n"
+    close $channel
+    set target [file join [::tcltest::temporaryDirectory] reference]
+    set notes {}
+    set copied {}
+    options::copy_deck $source $target benches {} notes copied
+    set channel [open [file join $target fixture.spice] r]
+    set text [read $channel]
+    close $channel
+    file delete -force $source $target
+    lrange [split $text "\n"] 1 3
+} -result {{.csparam tight_reltol=1e-4 tight_trtol=1} {.csparam loose_reltol=1e-4 loose_trtol=1} {.csparam window_start=15n}}
+
+test reference-windows-missing {a fixture without its loose line fails} -body {
+    set source [file join [::tcltest::temporaryDirectory] fixture.spice]
+    set channel [open $source w]
+    puts $channel ".option method=gear reltol=1e-4 trtol=3"
+    puts $channel ".csparam tight_reltol=1e-4 tight_trtol=3"
+    close $channel
+    set notes {}
+    set copied {}
+    set status [catch {options::copy_deck $source [file join [::tcltest::temporaryDirectory] reference] \
+        benches {} notes copied} message]
+    file delete -force $source [file join [::tcltest::temporaryDirectory] reference]
+    list $status [string match {*sets loose_reltol 0 times*} $message]
+} -result {1 1}
+
 # MAXIMUM STEP
 test step-literal {a literal maximum step} -body {
     options::max_step {.tran 1n {tstop} 0 0.5u uic}

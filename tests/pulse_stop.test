@@ -40,6 +40,23 @@ test stop-at-tstop {stop_pulse 0 runs to tstop and counts every pulse} -body {
     list $status [dict get $figures pulses_run] [expr {abs([dict get $figures last_time] - 42e-6) < 1e-9}]
 } -result {0 4 1}
 
+# LOOSE WINDOWS
+test windows-per-pulse {three windows a pulse, and the start window of the last} -body {
+    lassign [pulse_run 3 100u 0] status figures
+    list $status [dict get $figures loose_windows]
+} -result {0 7}
+
+test windows-without-zc {a pulse that the timeout ends opens no ZC window} -body {
+    lassign [pulse_run 3 100u 0 {"Vzc zc 0 pulse(0 2 7.5u 1n 1n 0.05u 10u)" "Vzc zc 0 0"}] \
+        status figures
+    list $status [dict get $figures pulses_run] [dict get $figures loose_windows]
+} -result {0 3 5}
+
+test windows-held {no window opens while BGOOD is low, and the pulses still count} -body {
+    lassign [pulse_run 3 100u 0 {"Vbgood bgood 0 2" "Vbgood bgood 0 0"}] status figures
+    list $status [dict get $figures pulses_run] [dict get $figures loose_windows]
+} -result {0 3 0}
+
 # FAILURES
 test short-run {a run that reaches tstop first fails with its count} -body {
     lassign [pulse_run 5 30u 0] status figures said
@@ -53,6 +70,12 @@ test abort {a run that aborts fails with its time and count} -body {
 
 test no-pulse-node {a deck without P fails} -body {
     lassign [pulse_run 3 100u 0 {"Vp p 0" "Vp q 0" "Rout p out" "Rout q out"}] status figures said
+    list $status [dict exists $figures pulses_run]
+} -result {1 0}
+
+test no-set-node {a deck without the sequencer's SET fails} -body {
+    lassign [pulse_run 3 100u 0 {"Vset set 0 pulse(0 2 4.995u" "Vset other 0 pulse(0 2 4.995u"}] \
+        status figures
     list $status [dict exists $figures pulses_run]
 } -result {1 0}
 

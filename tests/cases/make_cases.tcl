@@ -41,7 +41,7 @@ proc converter_rows {count first_lx second_lx} {
         } {
             set t [expr {$base + $offset}]
             set vin 0.5
-            if {$k == 2 && $offset == 0.5e-3} {
+            if {$k == 1 && $offset == 0.5e-3} {
                 set vin 0.47
             }
             if {$k == 12 && $offset == 0.5e-3} {
@@ -97,7 +97,7 @@ write_table [file join $here eff_no_hold.dat] [lrange $names 0 end-1] $rows
 # PULSE GROUPS
 # Pulses of 2 us. A pulse in a group starts 50 ns after the hold-off of the one before ends, 6 us
 # after its fall, and a new group starts 200 us after the last fall. The group sizes are given in
-# order. Pulses 5 to 24 are measured. Hold rises to its given level when the hold-off ends.
+# order. Pulses 3 to 22 are measured. Hold rises to its given level when the hold-off ends.
 proc group_rows {sizes {released 2}} {
     set rows {}
     set t 10e-6
@@ -115,14 +115,14 @@ proc group_rows {sizes {released 2}} {
     return $rows
 }
 
-# a group of four before the window, then one of three early in it
-write_table [file join $here eff_groups.dat] $names [group_rows {4 1 3 2 1 2 2 1 2 1 2 2 2 3}]
+# a group of two before the window, then one of three early in it
+write_table [file join $here eff_groups.dat] $names [group_rows {2 1 3 2 1 2 2 1 2 1 2 2 2 3}]
 # hold cut off at 45 % of the rail by the next pulse
-write_table [file join $here eff_groups_partial.dat] $names [group_rows {4 1 3 2 1 2 2 1 2 1 2 2 2 3} 0.9]
+write_table [file join $here eff_groups_partial.dat] $names [group_rows {2 1 3 2 1 2 2 1 2 1 2 2 2 3} 0.9]
 # the group of three late in the window
-write_table [file join $here eff_groups_reversed.dat] $names [group_rows {4 2 1 2 2 1 2 1 2 3 1 2 3}]
+write_table [file join $here eff_groups_reversed.dat] $names [group_rows {2 2 1 2 2 1 2 1 2 3 1 2 3 2}]
 # a group of four that starts two pulses before the window
-write_table [file join $here eff_groups_straddle.dat] $names [group_rows {2 4 2 1 2 1 2 1 2 1 2 2 2 2}]
+write_table [file join $here eff_groups_straddle.dat] $names [group_rows {4 2 1 2 1 2 1 2 1 2 2 2 2}]
 
 # ZCD RUN
 # Four pulses 10 us apart. In each the current ramps to 20 mA in 1 us and falls at 20 mA/us. ZC rises
