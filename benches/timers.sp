@@ -3,6 +3,7 @@ Sequencer timers: on-time, timeout, hold-off and the margins they set against th
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=2.0
+.csparam rail={vdd}
 .include ip/bias.spice
 .include ip/vcomp.spice
 .include ip/clamp.spice
@@ -27,17 +28,20 @@ RREF vrefs vref 10k
 XCR vref 0 cap_cmim w=26u l=26u
 
 * COMPARATOR INPUT
-* VIN steps from 30 mV below the set point to 20 mV above it at 300 us and back at 350 us. With ZC
-* held low every rectifier phase runs to the timeout, and pulses repeat while the comparator is high.
-VDIFF vins vrefs pwl 0 -30m 300u -30m 300.1u 20m 350u 20m 350.1u -30m
-RIN vins vin 10k
+* VIN steps from 30 mV below the set point to 20 mV above it at 100 us, once the bias has
+* settled. With ZC held low every rectifier phase runs to the timeout, and pulses repeat while
+* the comparator is high. VEND takes VIN 300 mV lower as the second pulse starts, so the
+* comparator falls during that pulse and no third one follows.
+VDIFF vins vrefs pwl 0 -30m 100u -30m 100.1u 20m
+VEND vinend vins 0
+RIN vinend vin 10k
 XCI vin 0 cap_cmim w=26u l=26u
 RZC zc 0 10k
 
 * CLAMP INPUT
-* The clamp sees its own input, ramped from 30 to 100 mV above the set point at 67 uV/us once the
-* pulses are over. Its P is held high, so the bleeder stays off.
-VHDIFF vinhs vrefs pwl 0 30m 550u 30m 1600u 100m
+* The clamp sees its own input, 30 mV above the set point while the pulses run and ramped in the
+* second run. Its P is held high, so the bleeder stays off.
+VHDIFF vinhs vrefs pwl 0 30m 1m 30m
 RINH vinhs vinh 10k
 XCIH vinh 0 cap_cmim w=26u l=26u
 VP phs 0 {vdd}
@@ -65,18 +69,61 @@ XC8 zc 0 cparasitic c=30f
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 cshunt=1e-16 rshunt=1e13
 .save v(p) v(done) v(tout) v(xseq.hold) v(pb) v(vinh) v(vref) v(high) v(vdd) i(VSEQ)
 
+* PULSES
+* A 0.5 us maximum step once ended a rectifier phase 0.47 us early at typical and 2.5 V, so the
+* pulses run at 0.1 us. The run pauses at the first pulse's edges and at the second one's start.
+.tran 0.1u 340u 0 0.1u
+
 .control
-tran 0.1u 1.65m 0 0.1u
-let rail = v(vdd)[length(v(vdd)) - 1]
 let half = rail / 2
-* The next pulse can clear the hold-off before hold reaches half the rail.
 let quarter = rail / 4
+let pulse_high = rail * 0.6
+let pulse_low = rail * 0.3
+stop when v(p) > $&pulse_high
+run
+let level = v(p)[length(time) - 1]
+if level < pulse_high
+  echo "Error: no first pulse"
+  quit 1
+end
+delete all
+stop when v(p) < $&pulse_low
+resume
+let level = v(p)[length(time) - 1]
+if level > pulse_low
+  echo "Error: the first pulse did not end"
+  quit 1
+end
+delete all
+stop when v(p) > $&pulse_high
+resume
+let level = v(p)[length(time) - 1]
+if level < pulse_high
+  echo "Error: no second pulse"
+  quit 1
+end
+delete all
+alter VEND dc = -300m
+resume
+if time[length(time) - 1] < 340u * (1 - 1e-9)
+  echo "Error: the pulse run ended early"
+  quit 1
+end
+let high_p = v(p) gt pulse_high
+let last = length(high_p) - 1
+let edges = high_p[1,last] - high_p[0,last - 1]
+let pulses = mean(edges gt 0) * length(edges)
+if abs(pulses - 2) > 0.5
+  echo "Error: $&pulses pulses where two were expected"
+  quit 1
+end
 
 * second pulse
 meas tran tprise when v(p)=$&half rise=2
 meas tran tdone when v(done)=$&half rise=2
 meas tran ttout when v(tout)=$&half rise=2
 meas tran tpfall when v(p)=$&half fall=2
+* The next pulse can clear the hold-off before hold reaches half the rail.
 meas tran thold when v(xseq.hold)=$&quarter rise=1 from=$&tpfall
 let ton = tdone - tprise
 let timeout = ttout - tdone
@@ -88,20 +135,10 @@ let after = tpfall + 3u
 meas tran pbbefore find v(pb) at=$&before
 meas tran pbmin min v(pb) from=$&tpfall to=$&after
 
-* charge of the sequencer after the last pulse, with no pulse to follow
-meas tran tlast when v(p)=$&half fall=last
-let qfrom = tlast + 100n
-meas tran qhold integ i(VSEQ) from=$&qfrom to=540u
-
-* clamp trip
-meas tran thigh when v(high)=$&half rise=1 from=550u
-meas tran vinup find v(vinh) at=thigh
-meas tran vrefup find v(vref) at=thigh
-
-* S1 margin
-* A pulse must not start where the timeout rather than the ZCD would end it.
-let s1_level = timeout * rail / (timeout + ton)
-let s1_margin = (s1_level - vinup) * 1e3
+* charge of the sequencer in 185 us after the last pulse, with no pulse to follow
+let qfrom = tpfall + 100n
+let qto = tpfall + 185u
+meas tran qhold integ i(VSEQ) from=$&qfrom to=$&qto
 
 * testmode ceiling, 1 mA forced into VIN at VREF 0.5 V and 22 uH
 let vin_test = 0.5
@@ -114,7 +151,6 @@ let ton_us = ton * 1e6
 let timeout_us = timeout * 1e6
 let timeout_ratio = timeout / ton
 let holdoff_us = holdoff * 1e6
-let trip_mv = (vinup - vrefup) * 1e3
 let period_us = period * 1e6
 let q_hold_pc = qhold * 1e12
 let pb_dip_mv = (pbbefore - pbmin) * 1e3
@@ -122,13 +158,36 @@ echo "ton_us = $&ton_us"
 echo "timeout_us = $&timeout_us"
 echo "timeout_ratio = $&timeout_ratio"
 echo "holdoff_us = $&holdoff_us"
-echo "trip_mv_vref11 = $&trip_mv"
-echo "s1_margin_mv = $&s1_margin"
 echo "testmode_period_us = $&period_us"
 echo "ceiling_margin_us = $&ceiling"
 echo "q_hold_pc = $&q_hold_pc"
 echo "pb_dip_mv = $&pb_dip_mv"
+
+* The next run starts a new plot, so the S1 level is kept as a string.
+let s1_level = timeout * rail / (timeout + ton)
+set s1_level = $&s1_level
 let points = length(time)
+set pulse_points = $&points
+rusage trantime
+
+* CLAMP TRIP
+* A second run with no pulses, because VEND stays at -300 mV. The clamp's input ramps from 40 to
+* 85 mV above the set point at 67 uV/us with a 1 us step, as in the clamp bench. An operating
+* point at the full supply in place of the ramp found no solution at typical and 1.5 V.
+alter VHDIFF pwl = [ 0 30m 100u 30m 110u 40m 785u 85m ]
+tran 0.2u 790u 0 1u
+let half = rail / 2
+meas tran thigh when v(high)=$&half rise=1 from=100u
+meas tran vinup find v(vinh) at=thigh
+meas tran vrefup find v(vref) at=thigh
+let trip_mv = (vinup - vrefup) * 1e3
+
+* S1 margin
+* A pulse must not start where the timeout rather than the ZCD would end it.
+let s1_margin = ($s1_level - vinup) * 1e3
+echo "trip_mv_vref11 = $&trip_mv"
+echo "s1_margin_mv = $&s1_margin"
+let points = $pulse_points + length(time)
 echo "time_points = $&points"
 rusage trantime traniter
 .endc
