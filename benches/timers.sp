@@ -28,11 +28,11 @@ RREF vrefs vref 10k
 XCR vref 0 cap_cmim w=26u l=26u
 
 * COMPARATOR INPUT
-* VIN steps from 30 mV below the set point to 20 mV above it at 100 us, once the bias has
+* VIN steps from 30 mV below the set point to 20 mV above it at 60 us, once the bias has
 * settled. With ZC held low every rectifier phase runs to the timeout, and pulses repeat while
 * the comparator is high. VEND takes VIN 300 mV lower as the second pulse starts, so the
 * comparator falls during that pulse and no third one follows.
-VDIFF vins vrefs pwl 0 -30m 100u -30m 100.1u 20m
+VDIFF vins vrefs pwl 0 -30m 60u -30m 60.1u 20m
 VEND vinend vins 0
 RIN vinend vin 10k
 XCI vin 0 cap_cmim w=26u l=26u
@@ -71,8 +71,9 @@ XC8 zc 0 cparasitic c=30f
 
 * PULSES
 * A 0.5 us maximum step once ended a rectifier phase 0.47 us early at typical and 2.5 V, so the
-* pulses run at 0.1 us. The run pauses at the first pulse's edges and at the second one's start.
-.tran 0.1u 340u 0 0.1u
+* pulses run at 0.1 us. The run pauses at the first pulse's edges and at the second one's start,
+* and ends 195 us after that start.
+.tran 0.1u 300u 0 0.1u
 
 .control
 let half = rail / 2
@@ -104,11 +105,14 @@ if level < pulse_high
 end
 delete all
 alter VEND dc = -300m
+let run_end = time[length(time) - 1] + 195u
+stop when time > $&run_end
 resume
-if time[length(time) - 1] < 340u * (1 - 1e-9)
+if time[length(time) - 1] < run_end
   echo "Error: the pulse run ended early"
   quit 1
 end
+delete all
 let high_p = v(p) gt pulse_high
 let last = length(high_p) - 1
 let edges = high_p[1,last] - high_p[0,last - 1]
@@ -173,9 +177,15 @@ rusage trantime
 * CLAMP TRIP
 * A second run with no pulses, because VEND stays at -300 mV. The clamp's input ramps from 40 to
 * 85 mV above the set point at 67 uV/us with a 1 us step, as in the clamp bench. An operating
-* point at the full supply in place of the ramp found no solution at typical and 1.5 V.
+* point at the full supply in place of the supply ramp found no solution at typical and 1.5 V,
+* and a start with uic lost the run or moved the trip. A ramp from 45 mV at 70 us moved the
+* trip at typical and 1.5 V by 0.6 mV.
 alter VHDIFF pwl = [ 0 30m 100u 30m 110u 40m 785u 85m ]
 tran 0.2u 790u 0 1u
+if time[length(time) - 1] < 790u * (1 - 1e-9)
+  echo "Error: the clamp run ended early"
+  quit 1
+end
 let half = rail / 2
 meas tran thigh when v(high)=$&half rise=1 from=100u
 meas tran vinup find v(vinh) at=thigh
