@@ -7,11 +7,18 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 
 .include ip/bugsip.spice
 .include benches/fixture.spice
-* The figure comes from the second pulse, so the run stops as the third starts.
-.param stop_pulse=3
+* The figure comes from the first pulse, so the loop below pauses as it starts.
+.param stop_pulse=1
 
-* VIN starts 30 mV above the set point, so the first pulses fire in every sample
+* VIN starts 30 mV above the set point, so the first pulse fires in every sample
 .param vin0={vref + 0.03}
+
+* INITIAL STATE
+* VOUT and the set point start at their sources' values. Under uic they would start at 0 V, and the
+* step of the supply through its lead would set off the bias start-up kick and chatter in both
+* comparators before the first pulse. The one-shot and the ZCD bias themselves, so the figure does
+* not depend on how the bias starts.
+.ic v(vout)={vout_start} v(vref)={vref + 0.1}
 
 .param tstop=120u
 .tran 1n {tstop} 0 50n uic
@@ -22,6 +29,33 @@ option numdgt=9
 save i(l1) v(xdut.p) v(xdut.gp) v(xdut.zc) v(vout_src)
 .endc
 .include benches/pulse_stop.spice
+
+* RECTIFIER PHASE
+* The run goes on from the start of the pulse until the rectifier's gate falls and rises again,
+* and ends at its turn-off. Each pause must be at its armed edge, because a resume after a run
+* that ended would start a new one from t = 0.
+.control
+delete all
+stop when v(xdut.gp) < $&pulse_low
+resume
+let last = length(time) - 1
+let level = v(xdut.gp)[last]
+if level >= pulse_low
+  echo "zcd: the rectifier did not turn on in the first pulse"
+  quit 1
+end
+
+delete all
+stop when v(xdut.gp) > $&pulse_high
+resume
+let last = length(time) - 1
+let level = v(xdut.gp)[last]
+if level <= pulse_high
+  echo "zcd: the rectifier did not turn off in the first pulse"
+  quit 1
+end
+.endc
+
 .control
 let il = i(l1)
 let pulse = v(xdut.p)

@@ -4,9 +4,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval zcd {
-    # The second pulse is measured, so a run stops as the third starts. In the 30 samples of the CI
-    # run of e4d4ab9 the second pulse's figure was within 0.1 % of the peak of the third's.
-    variable measured_pulse 2
+    # The first pulse is measured, and the zcd run ends at its turn-off. In the 30 samples and the
+    # three corners of a run at 8cd0cff its figure was within 0.08 % of the peak of the second's.
+    variable measured_pulse 1
 }
 
 proc zcd::figures {columns} {
@@ -15,13 +15,16 @@ proc zcd::figures {columns} {
     measure::take $columns time il pulse gp zc vout
     set level [expr {0.5 * [lindex $vout end]}]
 
-    # edges of the measured pulse
+    # edges of the measured pulse, up to the next pulse or the end of the run
     set starts [measure::crossings $time $pulse $level rise]
-    if {[llength $starts] < $measured_pulse + 1} {
-        error "only [llength $starts] pulses fired, [expr {$measured_pulse + 1}] are needed"
+    if {[llength $starts] < $measured_pulse} {
+        error "[llength $starts] pulses fired, pulse $measured_pulse is measured"
     }
     set start [lindex $starts [expr {$measured_pulse - 1}]]
-    set next [lindex $starts $measured_pulse]
+    set next [lindex $time end]
+    if {[llength $starts] > $measured_pulse} {
+        set next [lindex $starts $measured_pulse]
+    }
     set inside {}
     foreach edge [measure::crossings $time $gp $level rise] {
         if {$edge > $start && $edge < $next} {
@@ -50,7 +53,7 @@ proc zcd::figures {columns} {
         il_off_pct [expr {100.0 * [measure::value_at $time $il $off] / $peak}] \
         il_peak_ma [expr {1e3 * $peak}] \
         loop_delay_ns [expr {1e9 * ($off - [lindex $decisions end])}] \
-        points_per_pulse [measure::points_per_pulse $time [lindex $starts 0] $next $measured_pulse]]
+        points_per_pulse [measure::points_per_pulse $time [lindex $starts 0] $off $measured_pulse]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

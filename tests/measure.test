@@ -126,21 +126,47 @@ test eff-missing-vector {a table without a needed vector fails} -body {
 } -returnCodes error -match glob -result {*has no vector vin*}
 
 # ZCD
-test zcd-known {7 % of the peak at the rectifier's turn-off} -body {
-    set figures [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]]
+proc zcd_case {name} {
+    zcd::figures [measure::read_table [file join $::cases $name]]
+}
+
+test zcd-known {7 % of the peak at the rectifier's turn-off, 30.5 ns after the ZCD} -body {
+    set figures [zcd_case zcd_known.dat]
     list [near [dict get $figures il_off_pct] 7.0 0.01] [near [dict get $figures loop_delay_ns] 30.5 0.01]
 } -result {1 1}
 
-test zcd-points {eleven time points in each of the two pulse cycles before the third} -body {
-    dict get [zcd::figures [measure::read_table [file join $cases zcd_known.dat]]] points_per_pulse
-} -result 11.0
+test zcd-turn-off {the same figures from a run that ends at the first turn-off} -body {
+    set figures [zcd_case zcd_first_pulse.dat]
+    list [near [dict get $figures il_off_pct] 7.0 0.01] [near [dict get $figures loop_delay_ns] 30.5 0.01] \
+        [near [dict get $figures il_peak_ma] 20.0 1e-6]
+} -result {1 1 1}
 
-test zcd-two-pulses {a run stopped before the third pulse fails} -body {
-    zcd::figures [measure::read_table [file join $cases zcd_two_pulses.dat]]
-} -returnCodes error -result {only 2 pulses fired, 3 are needed}
+test zcd-first {the first pulse is measured, not a later one} -body {
+    near [dict get [zcd_case zcd_unequal.dat] il_off_pct] 7.0 0.01
+} -result 1
+
+test zcd-first-reversed {and in the other order} -body {
+    near [dict get [zcd_case zcd_unequal_reversed.dat] il_off_pct] 17.0 0.01
+} -result 1
+
+test zcd-points {six time points from the start of the pulse to the turn-off} -body {
+    dict get [zcd_case zcd_first_pulse.dat] points_per_pulse
+} -result 6.0
+
+test zcd-cut {a run stopped before the turn-off fails} -body {
+    zcd_case zcd_cut.dat
+} -returnCodes error -result {the rectifier gate rose 0 times in pulse 1}
+
+test zcd-no-pulse {a run without a pulse fails} -body {
+    zcd_case zcd_no_pulse.dat
+} -returnCodes error -result {0 pulses fired, pulse 1 is measured}
+
+test zcd-garbled {a garbled value fails the read} -body {
+    zcd_case zcd_garbled.dat
+} -returnCodes error -match glob -result {*holds 'nan' under zc*}
 
 test zcd-missing {a missing table fails the read} -body {
-    zcd::figures [measure::read_table [file join $cases no_such_table.dat]]
+    zcd_case no_such_table.dat
 } -returnCodes error -match glob -result {no waveform table*}
 
 cleanupTests

@@ -125,31 +125,48 @@ write_table [file join $here eff_groups_reversed.dat] $names [group_rows {4 2 1 
 write_table [file join $here eff_groups_straddle.dat] $names [group_rows {2 4 2 1 2 1 2 1 2 1 2 2 2 2}]
 
 # ZCD RUN
-# Four pulses 10 us apart. In each the current ramps to 20 mA in 1 us and falls at 20 mA/us. ZC rises
-# at 0.9 us into the fall (2 mA) and the rectifier gate 30 ns later (1.4 mA, 7 % of the peak).
-set rows {}
-for {set k 0} {$k < 4} {incr k} {
-    set base [expr {$k * 10e-6}]
-    foreach {offset il pulse gp zc} {
-        0       0      0 2 0
-        0.1e-6  0      0 2 0
-        0.101e-6 0     2 2 0
-        1.1e-6  0.020  2 2 0
-        1.101e-6 0.0198 2 0 0
-        1.999e-6 0.00204 2 0 0
-        2.0e-6  0.002  2 0 2
-        2.029e-6 0.00142 2 0 2
-        2.031e-6 0.00138 2 2 2
-        2.1e-6  0      0 2 0
-        5e-6    0      0 2 0
-    } {
-        lappend rows [list [expr {$base + $offset}] $il $pulse $gp $zc 2.0]
+# Pulses 10 us apart. In each the current ramps to 20 mA in 1 us and falls at 20 mA/us. ZC rises at
+# the given time into the pulse and the rectifier gate 30 ns later, so a rise at 2.0 us turns the
+# rectifier off at 1.4 mA (7 % of the peak) and one at 1.9 us at 3.4 mA (17 %).
+proc zcd_rows {decisions} {
+    set rows {}
+    set k 0
+    foreach decision $decisions {
+        set base [expr {$k * 10e-6}]
+        foreach {offset pulse gp zc} [list \
+                0 0 2 0  0.1e-6 0 2 0  0.101e-6 2 2 0  1.1e-6 2 2 0  1.101e-6 2 0 0 \
+                [expr {$decision - 1e-9}] 2 0 0  $decision 2 0 2 \
+                [expr {$decision + 29e-9}] 2 0 2  [expr {$decision + 31e-9}] 2 2 2 \
+                2.1e-6 0 2 0  5e-6 0 2 0] {
+            set il 0.0
+            if {$offset >= 1.1e-6 && $offset < 2.1e-6} {
+                set il [expr {0.020 - 0.020 * ($offset - 1.1e-6) / 1e-6}]
+            }
+            lappend rows [list [expr {$base + $offset}] $il $pulse $gp $zc 2.0]
+        }
+        incr k
     }
+    return $rows
 }
-write_table [file join $here zcd_known.dat] {time il pulse gp zc vout} $rows
 
-# the same run stopped before the third pulse, which the measured second pulse needs
-write_table [file join $here zcd_two_pulses.dat] {time il pulse gp zc vout} [lrange $rows 0 21]
+set names {time il pulse gp zc vout}
+set rows [zcd_rows {2.0e-6 2.0e-6 2.0e-6 2.0e-6}]
+write_table [file join $here zcd_known.dat] $names $rows
+
+# the run as the bench ends it, at the first pulse's turn-off
+write_table [file join $here zcd_first_pulse.dat] $names [lrange $rows 0 8]
+
+# the same run stopped before that turn-off, and one stopped before any pulse
+write_table [file join $here zcd_cut.dat] $names [lrange $rows 0 7]
+write_table [file join $here zcd_no_pulse.dat] $names [lrange $rows 0 1]
+
+# a first pulse that turns off at 7 % and a second at 17 %, and the reverse
+write_table [file join $here zcd_unequal.dat] $names [zcd_rows {2.0e-6 1.9e-6 1.9e-6}]
+write_table [file join $here zcd_unequal_reversed.dat] $names [zcd_rows {1.9e-6 2.0e-6 2.0e-6}]
+
+# a ZCD table with one garbled value
+write_garbled [file join $here zcd_garbled.dat] $names [lrange $rows 0 7] \
+    "2.031000000e-06  1.380000000e-03  2.0  2.0  nan  2.0"
 
 # WAKE RUN
 # VOUT 2.0 V, set point 1.0 V. Four pulses with on-times of 1, 2, 0.5 and 1 us start at VIN 1.70,
