@@ -13,12 +13,12 @@ Bugsip inductor current at rectifier turn-off, 10 uW in
 * VIN starts 30 mV above the set point, so the first pulse fires in every sample
 .param vin0={vref + 0.03}
 
-* INITIAL STATE
-* VOUT and the set point start at their sources' values. Under uic they would start at 0 V, and the
-* step of the supply through its lead would set off the bias start-up kick and chatter in both
-* comparators before the first pulse. The one-shot and the ZCD bias themselves, so the figure does
-* not depend on how the bias starts.
-.ic v(vout)={vout_start} v(vref)={vref + 0.1}
+* BIAS START
+* A conductance from PB to VSS that fades out over the first 100 ns starts the bias at once. Its own
+* start-up kick takes about 0.5 us and leaves both comparators flipping until BGOOD rises. The first
+* pulse then fires 0.6 to 1.6 us in, while the set point's filter is still charging. The figure does
+* not depend on how the bias starts, because the one-shot and the ZCD bias themselves.
+Bkick xdut.pb vss i=v(xdut.pb, vss) * 1e-3 * max(0, 1 - time / 100e-9)
 
 .param tstop=120u
 .tran 1n {tstop} 0 50n uic
