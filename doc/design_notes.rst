@@ -282,7 +282,8 @@ tt_bcs             0.842    5.03   6.51      508             3.11             0.
 The S1 margin is T*VOUT/(T + Ton) less the clamp's trip at VREF 1.1 V, with the trip, T and Ton
 from the same run. The ceiling is the pulse period at 1 mA forced into VIN at VREF 0.5 V, worked
 out from the run's own Ton and VOUT, less the hold-off, Ton and toff. q is the charge the hold-off
-draws a pulse. PB moved by at most 0.2 mV when P fell.
+draws a pulse. PB moved by at most 0.2 mV when P fell in these runs, which measured the third
+pulse.
 
 - A hold-off ended by a plain inverter followed the supply, 12.3 us at typical and 2.5 V against
   10 us at 2.0 V, and burned 39 to 155 pC a pulse in the inverter on its slow ramp. The starved
@@ -547,24 +548,66 @@ step, and without voltage limiting in the models one Newton update throws it far
 
 - The fast logic cascades, where most points lie, start only once such a trip has happened. The
   pulse stop now pauses at each cascade's first logic edge (the sequencer's SET, the one-shot's
-  SET, ZC), runs it at reltol 1e-3 and trtol 7 for 15, 22 and 12 ns, and runs everything else at
-  reltol 1e-4 and trtol 3. No window opens while BGOOD is low. All 28 six-pulse copies (two window
-  sets) ran through.
+  SET, ZC), runs it at looser options for 15, 22 and 12 ns, and runs everything else at
+  reltol 1e-4 and trtol 3. No window opens while BGOOD is low. The 14 six-pulse copies ran through
+  with windows at reltol 1e-3 and trtol 7 opened by P itself, with the windows above at the same
+  options, and with them at reltol 3e-3, which the fixture now sets (42 runs, none stopped).
 - ngspice reads a comparison inside ``let`` as an output redirection (``let a = b > c`` writes a
   file named c), so the control code compares with gt, lt and ge. A vector substituted with ``$&``
   keeps six digits, so a window's end is checked to 1e-5 of the time, and the first pause comes
   after the first point, because a vector of one point cannot be indexed. ``option maxstep`` is
   taken without a message and has no effect, so the maximum step cannot change within a run.
-- Full runs with the windows (``signoff sim signoff/bugsip.toml`` of eff_1m and eff_10u,
-  2026-12-23, extracted core) gave the CI figures of 6fd0060 to 0.003 point, 0.0004 mV and 0.01 %
-  of the pulse rate, both read by the same script, in 0.56 to 0.65 of the points at 1 mW and 0.67
-  to 0.76 at 10 uW, where the 1 us maximum step between pulses keeps about 1,000 points a pulse.
+- Full runs with the windows at reltol 1e-3 (``signoff sim signoff/bugsip.toml`` of eff_1m,
+  eff_10u and func_100u at every corner and supply of CI, 2026-12-23, extracted core) gave the CI
+  figures of 6fd0060 to 0.004 point, 0.0004 mV and 0.01 % of the pulse rate, both read by the same
+  script, in 0.51 to 0.65 of the points at 1 mW and 100 uW and 0.55 to 0.76 at 10 uW, where the
+  1 us maximum step between pulses keeps about 1,000 points a pulse. At reltol 3e-3, eff_1m at
+  typical and eff_10u at slow and 1.5 V moved by -0.008 and -0.014 point and 0.00001 mV, in 14 %
+  fewer points than at 1e-3, and func_8u at typical by -0.022 point.
 - A pulse's points at 1 mW and typical (six-pulse copy with every node saved) fell from 4,798 to
   2,722: the three cascades take about 1,250, the hold-off's end and the VIN comparator's fall
   about 440, its rise about 200, and the ramps and rest the remainder.
 - The figures of the CI runs of 6fd0060 did not move by more than 0.03 point or 0.3 mV when read
   over pulses 3 to 23 instead of 5 to 25 (the largest, vin_err_mv of eff_1m at slow and 1.5 V,
   9.65 against 9.92 mV), so the runs now stop as pulse 24 starts.
+
+The zcd and block benches were cut by bench changes only (hand runs and ``signoff sim``,
+2026-12-23; zcd on the extracted core, clamp and timers on the schematic).
+
+- About 27 % of a zcd sample's points went to the start until BGOOD rose at 3.4 us, mostly to the
+  uic step and to flips of both comparators and the hold-off during the bias's own start-up kick,
+  and about a quarter to each of its two pulses. The first pulse's figure was within 0.08 % of the
+  peak of the second's over 30 samples and three corners, and its loop delay within 0.001 ns, so
+  the bench now measures the first pulse and ends at its turn-off.
+- A conductance of 1 mS from PB to VSS, fading to zero over the first 100 ns, now starts the bias
+  of the zcd run in place of its own kick, and the first pulse fires 0.6 to 1.6 us in. The figure
+  does not depend on how the bias starts, because the one-shot and the ZCD bias themselves. The
+  start-up row keeps the bias's own kick. Starting VOUT or the set point at their sources' values,
+  or internal nodes at stored idle values, stopped runs in their first time step (9 of 90 seeds
+  for VOUT), so the start stays a weak point that any change must check over many seeds.
+- A zcd sample took 5,171 to 5,207 points against 11,446 to 11,591, and 31 to 33 s against 71 s
+  when run side by side. All 30 samples ran through, and the row gave -10.58 to +11.94 % at
+  3 sigma against -10.66 to +11.95 %, with no sample moving by more than 0.063 % of the peak or
+  0.0003 ns (``signoff sim signoff/bugsip.toml zcd --corner typ --samples 30 -j 2``). With the
+  loose windows as well, the nominal typical run took 4,660 points with the same figures.
+- The clamp bench ran three transients with their own starts, and the one-shot replicas fired in
+  each. It now runs one 3.64 ms transient with a 1 us step, in which the set point steps from 0.4
+  to 1.1 V between two ramps, and the bleeder is read at the end through a conductance that with
+  RIN gives 10 ohm. The slope stays at 67 uV/us, because the comparator's delay is about 18 us and
+  twice the slope raised the trip by 1.2 mV and the hysteresis by 2.4 mV. A run took 7,790 to
+  8,064 points and about 21 s against 22,453 to 23,063 points and 51 to 55 s, and no figure moved
+  by more than 0.1 mV (0.5 % for the supply current) at three corners and over 30 samples.
+- The timer bench now ends its pulse train after two pulses, by taking VIN 300 mV lower as the
+  second starts, begins the pulses at 60 us and reads the clamp trip in a second run with a 1 us
+  step. A run took 10,343 to 12,149 points against 25,004 to 30,402, and 44 to 64 % of the CPU in
+  paired runs. Because the comparator now falls during the measured pulse, Ton reads up to 0.19 %
+  longer, the S1 margin up to 0.6 mV lower, and pb_dip_mv 0.09 to 0.56 mV against 0.009 to
+  0.20 mV, so that figure no longer isolates P's own kick on PB. An operating point at the full
+  supply found no solution at typical and 1.5 V, and a uic start lost three of four runs, so the
+  second run keeps the 20 us supply ramp.
+- wake_short at slow with the loose windows settled in 76.21 us with at most 56.28 mA, as before,
+  in 2,470 points a pulse against 4,462. Its pulse count reads 4 against 3, because the run now
+  ends 15 ns after the fourth pulse starts and not as it starts.
 
 Option check
 ------------
