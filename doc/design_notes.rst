@@ -639,30 +639,30 @@ against 162,786 to 202,783 for the reference, 0.69 to 0.73 of them, and a zcd sa
 Budget
 ------
 
-Every run that ``make test`` makes, from the CI run of e4d4ab9 (2026-12-23, clean clone, 44 minutes
-on 8 cores with nothing else running). Transient minutes are ngspice's own figure, summed over the
-runs. They add up to more than the 260 CPU-minutes that bash counted for the whole of ``make
-test``, because eight runs shared the machine's cores, so they read high. The block benches print
-no transient time.
+Every run that ``make test`` makes, from the CI run of 2e541b3 (2026-12-23, clean clone, 31 minutes
+on 8 cores with nothing else running). Minutes are each run's own wall time summed, with eight
+runs sharing the machine's cores. The machine ran a fixed six-pulse deck in 308 s of CPU right
+after this run against 184 s earlier the same day, so the points are the figure to compare with
+other machines.
 
 ===========================================  ======  ===========  ==========================
 Runs                                         Count   Minutes      Each
 ===========================================  ======  ===========  ==========================
-eff_10u (3 corners at own VOUT, 2 at 2.0 V)  5       74.7         117,839 to 150,884 points
-eff_1m (3 corners at own VOUT, 2 at 2.0 V)   5       76.2         110,269 to 140,976 points
-func_100u (3 corners)                        3       40.9         111,835 to 142,115 points
-func_8u (typical)                            1       13.7         125,737 points
-wake_short (slow, 4 pulses)                  1       2.1          17,931 points
-zcd (30 samples)                             30      67.0         up to 159 s
-idle, drivers (33 runs), core benches        41      8.6
-block benches without a printed time         201     not printed  oneshot, clamp, startup,
-                                                                  vcomp_offset, fault rerun
-layout, extraction, DRC, LVS, deck loads             about 21     from the CI run of e03a482
-Reserved: timer bench, 6 runs                6       6            block level
-Reserved: the model's 10 uW transistor run   1       15           one eff_10u run
-Reserved: 3 testmode runs, 4 pulses at 1 mA  3       33           2 MHz tester clock
+eff_10u (3 corners at own VOUT, 2 at 2.0 V)  5       57.3         56,871 to 94,770 points
+eff_1m (3 corners at own VOUT, 2 at 2.0 V)   5       47.4         46,044 to 68,135 points
+func_100u (3 corners)                        3       29.4         48,902 to 75,763 points
+func_8u (typical)                            1       10.7         62,597 points
+wake_short (slow, 4 pulses)                  1       2.4          11,591 points
+zcd (30 samples)                             30      25.8         about 4,650 points
+clamp (3 corners, 30 samples)                33      14.9         about 8,000 points
+timers (3 corners, 2 supplies)               6       7.5          about 11,000 points
+drivers, oneshot, vcomp_offset, idle,        178     23.4
+startup, fault reruns, core benches
+layout, extraction, DRC, LVS, deck loads             about 5      rest of the 224
+Reserved: the model's 10 uW transistor run   1       8            one eff_10u run
+Reserved: 3 testmode runs, 4 pulses at 1 mA  3       20           2 MHz tester clock
 ===========================================  ======  ===========  ==========================
 
-The printed transients add up to 283 minutes, the work outside them to about 21 and the reserved
-lines to 54, so the table stands near 360 CPU-minutes against the 100 it must fit, and the converter runs at 12 to 18 minutes each
-against 3. The pending list records both.
+The runs add up to about 219 minutes and ``make test`` to 224 CPU-minutes. With the reserved
+lines the table stands near 250 CPU-minutes on this machine against the 100 it must fit, and the
+converter runs at 6 to 15 minutes each against 3. The pending list records both.

@@ -269,9 +269,13 @@ review (U1 to U3, V2 to V4 and W1) follow in the next section.
        working tree (2026-12-23) against 159,287 to 206,646 in CI at e03a482. With trtol 3, CI at
        e4d4ab9 (2026-12-23) took 110,269 to 150,884 points a run and 260 CPU-minutes for ``make
        test`` against 369. In CI on 2026-12-23, with the new sequencer and timeout, 105,364 to
-       144,857 points a run and 273 CPU-minutes. Still above 3 minutes a run and 120 CPU-minutes
-       in all, which the pending list records. The stops of looser runs come from a diverged
-       Newton iterate that leaves every node NaN (design notes, Run cost).
+       144,857 points a run and 273 CPU-minutes. The stops of looser runs come from a comparator
+       or timer tripping on a slow ramp within one long step, which throws a Newton iterate far
+       enough that the kit's models return NaN. The cascades now run at looser options in windows
+       opened by their first logic edge (42 six-pulse copies ran through), and the runs stop at
+       pulse 24. In CI on 2026-12-23 (2e541b3) a converter run took 46,044 to 94,770 points and
+       ``make test`` 224 CPU-minutes on a machine running 1.7 times slower than earlier that day.
+       Still above 3 minutes a run and 120 CPU-minutes in all, which the pending list records.
    * - W2
      - ``resume`` after a run that reached tstop or aborted starts again from t = 0 over the data,
        and a ``stop when`` stops the run again while its condition holds.
@@ -280,8 +284,8 @@ review (U1 to U3, V2 to V4 and W1) follow in the next section.
        edge at each pause. It counts the pulses again from the data, and fails on every other
        ending, an abort included.
      - tests/pulse_stop.test runs the loop on a stand-in pulse train: the stop at the third pulse,
-       a run to tstop, a run too short for its pulses, an abort and a missing P (5 tests, all
-       pass).
+       a run to tstop, a run too short for its pulses, an abort, a missing P or SET, and the loose
+       windows it opens with and without ZC and while BGOOD is low (9 tests, all pass).
    * - W3
      - At 10 uW the 1 us maximum step puts about 1,000 points between two pulses.
      - serious
@@ -304,9 +308,11 @@ review (U1 to U3, V2 to V4 and W1) follow in the next section.
      - ``make options`` runs the tight reference options and the adopted ones on the current
        circuit and prints the figures side by side with their tolerances. It gates nothing and is
        rerun after every change to ip/ or the fixture.
-     - tests/options.test covers its comparison (34 tests). Its run on the split varicap with
-       trtol 3 (2026-12-23) put all 49 figures inside their tolerances (design notes, Option
-       check). It was not rerun since, because ip/ and the fixture have not changed.
+     - tests/options.test covers its comparison and the tight reference copy of the loose
+       windows (37 tests). Its run on the split varicap with trtol 3 (2026-12-23) put all 49
+       figures inside their tolerances (design notes, Option check). It was not rerun on the new
+       timers or the loose windows, which the pending list records; the windows' figures were
+       compared by hand with the CI run of 6fd0060 instead.
 
 Review of the timers, the start-up row and the layout fault
 -----------------------------------------------------------

@@ -60,8 +60,8 @@ macro in this version.
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit 6fd0060 (2026-12-23, `.ci/run`,
-36 minutes on 8 cores, `make test` 273 CPU-minutes). The converter benches simulate the extracted
+The figures come from `signoff run` in CI on a clean clone of commit 2e541b3 (2026-12-23, `.ci/run`,
+31 minutes on 8 cores, `make test` 224 CPU-minutes). The converter benches simulate the extracted
 core (power stage, drivers and ZCD, from Magic with parallel fingers merged) together with the other
 blocks as schematic, which signoff lists as "on the schematic" because not every block is drawn. The
 dead-time rows run the extracted drivers into the extracted power stage alone. Every other row is
@@ -72,16 +72,16 @@ corner, eff_10u and eff_1m the slow and fast ones), and the regulation rows at t
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 88.4 % | 90.3 % | 81.5 % | extracted core | met |
-| eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.2 % | 94.7 % | 95.3 % | extracted core | met |
+| eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 88.4 % | 90.2 % | 81.5 % | extracted core | met |
+| eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.2 % | 94.6 % | 95.3 % | extracted core | met |
 | eff_10u_stretch | at least 70 %, typical | 88.4 % | | | extracted core | met |
 | p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
 | vin_reg_10u, VIN from the set point | at most 40 mV | 4.8 mV | 2.6 mV | 3.6 mV | extracted core | met |
-| vin_reg_1m | at most 40 mV | 4.3 mV | 9.7 mV | 6.2 mV | extracted core | met |
-| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -10.7 to +11.9 % | | | extracted core | met |
+| vin_reg_1m | at most 40 mV | 4.3 mV | 9.9 mV | 6.2 mV | extracted core | met |
+| zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -10.6 to +11.9 % | | | extracted core | met |
 | bias_startup, at VOUT 1.5 V | at most 1000 us | 84 us | 108 us | 61 us | schematic | met |
 | function_typ, net power out at 8 uW in | at least 4.4 uW | 6.6 uW | | | extracted core | met |
-| function, net power out at 100 uW in | at least 55 uW | 94.1 uW | 92.8 uW | 92.0 uW | extracted core | met |
+| function, net power out at 100 uW in | at least 55 uW | 94.1 uW | 92.8 uW | 92.1 uW | extracted core | met |
 | model_agreement | at most 3 points | | | | | model not built |
 | testmode, logic_bench, logic_reset, flow rows | | | | | | test logic not built |
 
@@ -94,7 +94,7 @@ Rows of the project's own configuration:
 | dead_time_on / dead_time_off | 2 to 10 ns | 4.80 / 4.87 ns | 8.58 / 9.08 ns | 3.51 / 3.19 ns | extracted | met |
 | dead time mismatch, 30 samples, 3 sigma (on / off) | 2 to 10 ns | 4.70 to 4.92 / 4.74 to 4.99 ns | | | extracted | met |
 | lx_damping_10u / lx_damping_1m, LX to VIN 1 us after turn-off | at most 50 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | extracted core | met |
-| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 4.3 mV | 2.6 / 9.7 mV | 3.6 / 6.2 mV | extracted core | met |
+| vin_reg_10u_offset / vin_reg_1m_offset | at most 32.8 mV | 4.8 / 4.3 mV | 2.6 / 9.9 mV | 3.6 / 6.2 mV | extracted core | met |
 | vcomp_offset, 30 samples at VREF 0.4, 0.7 and 1.1 V | +-7.2 mV, 3 sigma | | | | schematic | not measured: 6 of 90 runs stop, and VREF 0.4 V misses (third attempt in the design notes) |
 | clamp trip above VREF (0.4 / 1.1 V) | at least 40 mV | 63.1 / 60.8 mV | 60.7 / 52.9 mV | 73.2 / 71.2 mV | schematic | met |
 | clamp trip below T*VOUT/(T + Ton) (0.4 / 1.1 V) | at least 0 | 1205 / 507 mV | 788 / 96.1 mV | 1613 / 915 mV | schematic | met |
@@ -102,8 +102,8 @@ Rows of the project's own configuration:
 | clamp margin, 30 samples, 3 sigma (0.4 / 1.1 V) | at least 0 | 1190 / 492 mV | | | schematic | met |
 | wake_short, settle / largest current / pulses above the limit | 800 us / 60 mA / 0 | | 76.2 us / 56.3 mA / 0 | | extracted core | met |
 | timer_s1, T*VOUT/(T + Ton) less the clamp's trip at VREF 1.1 V, VOUT 1.5 / 2.5 V | at least 0 | 92.2 / 926 mV | 96.0 / 930 mV | 81.0 / 916 mV | schematic | met |
-| timer_ceiling, testmode period less hold-off + Ton + toff, VOUT 1.5 / 2.5 V | at least 0 | 5.86 / 3.30 us | 4.03 / 0.53 us | 7.13 / 5.32 us | schematic | met |
-| timeout_ratio, T/Ton, VOUT 1.5 / 2.5 V | 4.5 to 5.5 | 4.99 / 5.04 | 4.97 / 5.03 | 5.01 / 5.06 | schematic | met |
+| timer_ceiling, testmode period less hold-off + Ton + toff, VOUT 1.5 / 2.5 V | at least 0 | 5.88 / 3.33 us | 4.03 / 0.56 us | 7.15 / 5.35 us | schematic | met |
+| timeout_ratio, T/Ton, VOUT 1.5 / 2.5 V | 4.5 to 5.5 | 4.99 / 5.04 | 4.97 / 5.02 | 5.00 / 5.05 | schematic | met |
 | pulse_group_1m / pulse_group_100u, largest group fired back to back | at most 2 | 1 / 2 | 1 / 1 | 2 / 2 | extracted core | met |
 
 The clamp's nominal rows and its mismatch rows at typical come from the CI run above; the slow and
@@ -126,12 +126,18 @@ held to pairs, because at 8 and 10 uW one pulse's VIN step is below the comparat
 their runs fired groups of up to 2 and 3. The full wake runs (`make wake`) and the crossings
 (`make crossings`, doc/crossings.rst) were not rerun on the new sequencer.
 
-A converter run took 105,364 to 144,857 time points and 623 to 853 s of CPU in this CI run, against
-the 3 minutes it should take, and a zcd sample about 11,500 points and up to 95 s against 30 s
-(the zcd runs now stop after the second pulse, which is the one measured). `make test` took 273
-CPU-minutes against 120. The design notes (Run cost) give why looser solver options stop some runs:
-a diverged Newton iterate leaves every node NaN, and the kit's Verilog-A models never recover from
-it. signoff/pending lists this and everything else that is still open.
+Each pulse's three logic cascades now run at looser solver options in short windows that the
+pulse stop opens at their first logic edge, and everything else at the tight ones, because a
+comparator or timer that trips on a slow ramp at looser options can throw a Newton iterate far
+enough that the kit's Verilog-A models return NaN (design notes, Run cost). The efficiency runs are
+measured over pulses 3 to 23 and stop as pulse 24 starts, the zcd runs measure their first pulse,
+and the clamp and timer benches were shortened. In this CI run a converter run took 46,044 to
+94,770 time points (1,890 to 3,980 a pulse, against 4,100 to 5,600 in CI at 6fd0060) and up to
+905 s of CPU, a zcd sample about 4,650 points and up to 64 s, and `make test` 224 CPU-minutes
+against 120. The machine ran slower in this run than earlier the same day: a fixed six-pulse deck
+took 308 s of CPU right after it against 184 s at 16:00, so the points are the figure to compare.
+The figures above moved by at most 0.015 point and 0.3 mV against the CI run of 6fd0060.
+signoff/pending lists this and everything else that is still open.
 
 ## Views
 
