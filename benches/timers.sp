@@ -108,7 +108,8 @@ alter VEND dc = -300m
 let run_end = time[length(time) - 1] + 195u
 stop when time > $&run_end
 resume
-if time[length(time) - 1] < run_end
+* run_end is armed with six digits, so the last point may fall short of it by that much
+if time[length(time) - 1] < run_end * (1 - 1e-5)
   echo "Error: the pulse run ended early"
   quit 1
 end
