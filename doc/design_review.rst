@@ -322,7 +322,7 @@ The cases U1 to U3, V2 to V4 and W1 come from the same review. The new timers ch
 architecture, so a reader who had no part in them reviewed a written proposal from the
 specification and the plan before it was built, worked the cases below by hand and with small
 block runs (bias, comparator and a stand-in hold-off, one open-loop run a corner, no mismatch), and
-found X1 to X6.
+found X1 to X6. A reading of the README against the idle deck found Y1.
 
 .. list-table::
    :header-rows: 1
@@ -428,4 +428,9 @@ found X1 to X6.
        at every corner. The old fault is not caught under it and was removed.
      - zcd_turn_off -0.16, -2.53 and +1.60 % at typical, slow and fast (2026-12-23, extracted).
        No LVS-clean slip caught at typical is drawn yet. Open, in the pending list.
-
+   * - Y1
+     - The README gave the idle power without its conditions, about 20 % under the draw in
+       regulation.
+     - minor
+     - The README states the conditions.
+     - Idle deck by hand, typical: 464 to 497 nW (2026-12-24).

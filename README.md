@@ -9,10 +9,11 @@ comparator ends each rectifier phase.
 
 Between pulses only a 20 nA peaking bias source, the VIN comparator and the input clamp draw
 current. The one-shot and the zero-crossing comparator are switched on for the 1 to 4 us of each
-pulse, so the idle floor of the controller stays near 0.4 uW. The input clamp holds off pulses
-while VIN is about 60 mV above the set point and bleeds VIN down, so no pulse starts where VIN is
-so close to VOUT that the rectifier current would not fall before the timeout of about five times
-Ton.
+pulse. With no pulses the controller draws 410 nW at typical with VIN at 0.4 V, 100 mV under a
+0.5 V set point. It draws more with VIN at the set point, as in regulation, and most at the higher
+set points (Results). The input clamp holds off pulses while VIN is about 60 mV above the set point
+and bleeds VIN down, so no pulse starts where VIN is so close to VOUT that the rectifier current
+would not fall before the timeout of about five times Ton.
 
 ```
               VIN ──┬──────────────── L 22 uH ──────────┬── LX
@@ -76,7 +77,7 @@ corner, eff_10u and eff_1m the slow and fast ones), and the regulation rows at t
 | eff_10u_typ and eff_10u, efficiency at 10 uW | at least 55 % | 88.4 % | 90.2 % | 81.5 % | extracted core | met |
 | eff_1m_typ and eff_1m, efficiency at 1 mW | at least 80 % | 95.2 % | 94.6 % | 95.3 % | extracted core | met |
 | eff_10u_stretch | at least 70 %, typical | 88.4 % | | | extracted core | met |
-| p_ctrl, controller power with no pulses | at most 600 nW, typical | 410 nW | | | extracted core | met |
+| p_ctrl, controller power with no pulses, VIN 0.4 V, 100 mV under a 0.5 V set point | at most 600 nW, typical | 410 nW | | | extracted core | met |
 | vin_reg_10u, VIN from the set point | at most 40 mV | 4.8 mV | 2.6 mV | 3.6 mV | extracted core | met |
 | vin_reg_1m | at most 40 mV | 4.3 mV | 9.9 mV | 6.2 mV | extracted core | met |
 | zcd_current, current at rectifier turn-off, 30 samples | -15 to +25 %, 3 sigma | -10.6 to +11.9 % | | | extracted core | met |
@@ -85,6 +86,10 @@ corner, eff_10u and eff_1m the slow and fast ones), and the regulation rows at t
 | function, net power out at 100 uW in | at least 55 uW | 94.1 uW | 92.8 uW | 92.1 uW | extracted core | met |
 | model_agreement | at most 3 points | | | | | model not built |
 | testmode, logic_bench, logic_reset, flow rows | | | | | | test logic not built |
+
+With VIN 2 mV under the set point, as in regulation, runs of the idle deck by hand on commit
+aa73437 at typical drew 464 nW at a 0.5 V set point and 497 nW at 1.0 and 1.1 V (2026-12-24,
+extracted core, not part of CI). These are the figures to budget for the controller in regulation.
 
 Rows of the project's own configuration:
 
