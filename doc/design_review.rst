@@ -273,8 +273,8 @@ review (U1 to U3, V2 to V4 and W1) follow in the next section.
        or timer tripping on a slow ramp within one long step, which throws a Newton iterate far
        enough that the kit's models return NaN. The cascades now run at looser options in windows
        opened by their first logic edge (42 six-pulse copies ran through), and the runs stop at
-       pulse 24. In CI on 2026-12-23 (9df7e06) a converter run took 46,044 to 94,770 points and
-       ``make test`` 185 CPU-minutes (224 in the CI run of 2e541b3 on a slower phase of the
+       pulse 24. In CI on 2026-12-24 (f7d109c) a converter run took 46,044 to 94,770 points and
+       ``make test`` 174 CPU-minutes (224 in the CI run of 2e541b3 on a slower phase of the
        machine).
        Still above 3 minutes a run and 120 CPU-minutes in all, which the pending list records.
    * - W2

@@ -61,9 +61,9 @@ macro in this version.
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit 9df7e06 (2026-12-23, `.ci/run`,
-26 minutes on 8 cores, `make test` 185 CPU-minutes). An earlier CI run of 2e541b3 gave the same
-figures and points. The converter benches simulate the extracted
+The figures come from `signoff run` in CI on a clean clone of commit f7d109c (2026-12-24, `.ci/run`,
+24 minutes on 8 cores, `make test` 174 CPU-minutes). The CI runs of 2e541b3 and 9df7e06
+(2026-12-23) gave the same figures and points. The converter benches simulate the extracted
 core (power stage, drivers and ZCD, from Magic with parallel fingers merged) together with the other
 blocks as schematic, which signoff lists as "on the schematic" because not every block is drawn. The
 dead-time rows run the extracted drivers into the extracted power stage alone. Every other row is
@@ -139,8 +139,8 @@ enough that the kit's Verilog-A models return NaN (design notes, Run cost). The 
 measured over pulses 3 to 23 and stop as pulse 24 starts, the zcd runs measure their first pulse,
 and the clamp and timer benches were shortened. In this CI run a converter run took 46,044 to
 94,770 time points (1,890 to 3,980 a pulse, against 4,100 to 5,600 in CI at 6fd0060) and up to
-799 s of CPU, a zcd sample about 4,650 points and up to 50 s, and `make test` 185 CPU-minutes
-against 120. The machine's speed changed during the day: the CI run of 2e541b3 made the same
+675 s of CPU, a zcd sample about 4,650 points and up to 45 s, and `make test` 174 CPU-minutes
+against 120. The machine's speed changes from run to run: the CI run of 2e541b3 made the same
 points in 224 CPU-minutes, and a fixed six-pulse deck took 308 s of CPU right after it against
 184 s at 16:00, so the points are the figure to compare.
 The figures above moved by at most 0.015 point and 0.3 mV against the CI run of 6fd0060.
