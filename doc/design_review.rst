@@ -429,8 +429,8 @@ found X1 to X6. A reading of the README against the idle deck found Y1.
      - zcd_turn_off -0.16, -2.53 and +1.60 % at typical, slow and fast (2026-12-23, extracted).
        No LVS-clean slip caught at typical is drawn yet. Open, in the pending list.
    * - Y1
-     - The README gave the idle power without its conditions, about 20 % under the draw in
-       regulation.
+     - The README gave the idle power without its conditions. In regulation the draw is up to
+       21 % higher.
      - minor
      - The README states the conditions.
      - Idle deck by hand, typical: 464 to 497 nW (2026-12-24).
